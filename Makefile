@@ -1,0 +1,16 @@
+# =============================================================================
+# Makefile : COTAP simulation and tests
+# =============================================================================
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test
+
+# whole circuit and power at the typical corner
+sim:
+	signoff sim signoff/cotap.toml top_a --corner tt
+	signoff sim signoff/cotap.toml power_a --corner tt
+
+# what CI runs
+test:
+	tclsh tests/run.tcl $(CONFIGS)

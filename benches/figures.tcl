@@ -1,0 +1,245 @@
+# =============================================================================
+# figures.tcl : figures of the whole-circuit and power benches
+# =============================================================================
+#
+# Run after a bench as `tclsh benches/figures.tcl top C CP` or
+# `tclsh benches/figures.tcl power`. The bench writes its table with
+# wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
+# ends the script with an error before a single figure is printed.
+
+namespace eval figures {
+    variable period      [expr {1.0 / 32768}]
+    variable vr          1.5
+    variable read_early  100e-9
+
+    # judged decisions and the electrode state behind each one
+    variable judged {1 0  3 1  4 1  5 1  6 1  8 0  9 0  10 0  11 0  12 0}
+}
+
+# -----------------------------------------------------------------------------
+# Table reading
+# -----------------------------------------------------------------------------
+
+proc figures::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path: the first line must name the columns, starting with time"
+    }
+    set rows {}
+    set previous -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path:$number: [llength $fields] fields where [llength $names] are named"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path:$number: '$field' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time < $previous} {
+            error "$path:$number: time runs backwards"
+        }
+        set previous $time
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows"
+    }
+    return [dict create names $names rows $rows]
+}
+
+proc figures::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "the table has no column $name"
+    }
+    return $index
+}
+
+# -----------------------------------------------------------------------------
+# Waveform arithmetic
+# -----------------------------------------------------------------------------
+
+# linear interpolation of one column at time t
+proc figures::value_at {table name t} {
+    set index [column $table $name]
+    set rows [dict get $table rows]
+    if {$t < [lindex $rows 0 0] || $t > [lindex $rows end 0]} {
+        error "time $t lies outside the table"
+    }
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $rows $low 0]
+    set t1 [lindex $rows $high 0]
+    set y0 [lindex $rows $low $index]
+    set y1 [lindex $rows $high $index]
+    if {$t1 == $t0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc figures::minimum {table name} {
+    set index [column $table $name]
+    set lowest inf
+    foreach row [dict get $table rows] {
+        set lowest [expr {min($lowest, [lindex $row $index])}]
+    }
+    return $lowest
+}
+
+# mean of the product of two columns between t0 and t1, by trapezoids
+proc figures::mean_product {table first second t0 t1} {
+    set a [column $table $first]
+    set b [column $table $second]
+    set rows [dict get $table rows]
+    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
+        error "interval $t0 to $t1 does not lie inside the table"
+    }
+    set sum 0.0
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set p [expr {[lindex $row $a] * [lindex $row $b]}]
+        if {$previous ne {}} {
+            lassign $previous tp pp
+            set left [expr {max($tp, $t0)}]
+            set right [expr {min($t, $t1)}]
+            if {$right > $left && $t > $tp} {
+                set pl [expr {$pp + ($p - $pp) * ($left - $tp) / ($t - $tp)}]
+                set pr [expr {$pp + ($p - $pp) * ($right - $tp) / ($t - $tp)}]
+                set sum [expr {$sum + 0.5 * ($pl + $pr) * ($right - $left)}]
+            }
+        }
+        set previous [list $t $p]
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# -----------------------------------------------------------------------------
+# Logic level of raw
+# -----------------------------------------------------------------------------
+
+# 1 above 70% of vddd, 0 below 30%, else x
+proc figures::level {value vddd} {
+    if {$value > 0.7 * $vddd} {
+        return 1
+    }
+    if {$value < 0.3 * $vddd} {
+        return 0
+    }
+    return x
+}
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+# Decisions are taken at kT and read a quarter period later, before the
+# debounce samples them and before the run ends at 12.3T.
+proc figures::top {table capacitance panel} {
+    variable period
+    variable vr
+    variable read_early
+    variable judged
+
+    set result {}
+    set right 0
+    foreach {k touched} $judged {
+        set t [expr {($k + 0.25) * $period}]
+        set raw [level [value_at $table raw $t] [value_at $table vddd $t]]
+        lappend result [format decision_%02d $k] $raw
+        if {$raw eq $touched} {
+            incr right
+        }
+    }
+
+    set untouched [value_at $table top [expr {12 * $period - $read_early}]]
+    set touched [value_at $table top [expr {6 * $period - $read_early}]]
+    set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
+
+    lappend result raw_right $right
+    lappend result vx_untouched [format %.5f $untouched]
+    lappend result vx_touched [format %.5f $touched]
+    lappend result vx_separation [format %.5f [expr {$untouched - $touched}]]
+    lappend result vx_untouched_error_pct \
+        [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
+    lappend result top_min_v [format %.5f [minimum $table top]]
+    return $result
+}
+
+# Power delivered by each source over periods 2 to 4. ngspice counts a
+# source's current into its positive pin, so delivered power is -V I.
+proc figures::power {table} {
+    variable period
+    set t0 $period
+    set t1 [expr {4 * $period}]
+    set result {}
+    set total 0.0
+    foreach supply {vdd vddd vr vth} {
+        set watts [expr {0.0 - [mean_product $table $supply i$supply $t0 $t1]}]
+        set total [expr {$total + $watts}]
+        lappend result power_${supply}_uw [format %.5f [expr {$watts * 1e6}]]
+    }
+    lappend result total_uw [format %.5f [expr {$total * 1e6}]]
+    return $result
+}
+
+proc figures::main {arguments} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set kind [lindex $arguments 0]
+    switch -- $kind {
+        top {
+            if {[llength $arguments] != 3} {
+                error "usage: figures.tcl top C CP"
+            }
+            lassign $arguments - capacitance panel
+            foreach value [list $capacitance $panel] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "'$value' is no capacitance in farads"
+                }
+            }
+            set result [top [read_table [file join $env(SIGNOFF_DIR) top.dat]] \
+                $capacitance $panel]
+        }
+        power {
+            set result [power [read_table [file join $env(SIGNOFF_DIR) power.dat]]]
+        }
+        default {
+            error "usage: figures.tcl top C CP | power"
+        }
+    }
+    foreach {name value} $result {
+        puts "$name = $value"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "figures.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,5 @@
+COTAP power in range B, electrode touched
+.param cbase = 2.5p
+.param range = 0
+.include benches/power_bench.spice
+.end

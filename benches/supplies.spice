@@ -1,0 +1,25 @@
+* =============================================================================
+* supplies.spice : supplies, references, clock and load of the top benches
+* =============================================================================
+
+.include spice/cotap.spice
+
+.param period = {1/32768}
+.param edge   = 5n
+
+* supplies and references
+Vvdd   vdd     0 {vdd}
+Vvddd  vddd    0 {vddd}
+Vvr    vr_src  0 1.5
+Rvr    vr_src  vr 1k
+Vvth   vth_src 0 1.25
+Rvth   vth_src vth 1k
+
+* The clock starts high, so the first phase is a precharge.
+Vclk   clk_src 0 pulse({vddd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+Rclk   clk_src clk 100
+
+Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
+
+* raw drives one standard-cell input, as the debounce will
+Xraw_load raw_b raw vddd 0 sg13g2_inv_1

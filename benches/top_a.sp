@@ -1,0 +1,6 @@
+COTAP whole circuit in range A, touched from 1.25T to 6.75T
+.param cbase = 10p
+.param range_first = 0
+.param range_then  = 1
+.include benches/top_bench.spice
+.end

@@ -1,0 +1,6 @@
+COTAP whole circuit in range B, touched from 1.25T to 6.75T
+.param cbase = 2.5p
+.param range_first = 1
+.param range_then  = 0
+.include benches/top_bench.spice
+.end

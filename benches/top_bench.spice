@@ -1,0 +1,49 @@
+* =============================================================================
+* top_bench.spice : whole-circuit stimulus shared by top_a and top_b
+* =============================================================================
+* The deck that includes this file sets cbase (the untouched electrode) and
+* range_first and range_then (range_a before and after 0.25T, in units of vddd).
+
+.include benches/supplies.spice
+
+* -----------------------------------------------------------------------------
+* Range and reset pins
+* -----------------------------------------------------------------------------
+* The range pin starts in the other range and changes inside the first
+* precharge, so the range latch and the bank's switch-over are exercised at
+* every corner.
+Vrange range_src 0 pwl(0 {range_first*vddd} {0.25*period} {range_first*vddd}
++                      {0.25*period+edge} {range_then*vddd})
+Rrange range_src range_a 100
+Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
+Rrst   rst_src   rst_n 100
+
+* -----------------------------------------------------------------------------
+* Panel and finger
+* -----------------------------------------------------------------------------
+* The finger joins from 1.25T (mid precharge) to 6.75T (mid share) and is
+* discharged while away.
+Rpanel  pad    panel 1k
+Cbase   panel  0 {cbase}
+Cfinger finger 0 {cbase}
+Sjoin   panel  finger join  0 finger_switch
+Sdrain  finger 0      drain 0 finger_switch
+Vjoin   join   0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} 1 {6.75*period} 1 {6.75*period+edge} 0)
+Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {6.75*period} 0 {6.75*period+edge} 1)
+.model finger_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+.save v(raw) v(vddd) v(xdut.top)
+.tran 20n {12.3*period}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let raw  = v(raw)
+let vddd = v(vddd)
+let top  = v(xdut.top)
+wrdata top.dat raw vddd top
+.endc

@@ -1,0 +1,24 @@
+* ============================================================================
+* cotap_capbank.spice : sampling capacitor bank of the converter
+* ============================================================================
+
+* Unit MIM 28.8 um square is 1.249 pF (1.244 pF of area, 4.6 fF of edge).
+* Every top plate (PLUS) faces top or sec and every bottom plate (MINUS,
+* Metal5) sits on bot, so the larger bottom-plate parasitic loads the driven
+* node and stays off the shared node.
+
+.subckt cotap_capbank top bot sec
+
+* fixed section, 2.5 pF
+XC1 top bot cap_cmim w=28.8u l=28.8u
+XC2 top bot cap_cmim w=28.8u l=28.8u
+
+* range A section, 7.5 pF
+XC3 sec bot cap_cmim w=28.8u l=28.8u
+XC4 sec bot cap_cmim w=28.8u l=28.8u
+XC5 sec bot cap_cmim w=28.8u l=28.8u
+XC6 sec bot cap_cmim w=28.8u l=28.8u
+XC7 sec bot cap_cmim w=28.8u l=28.8u
+XC8 sec bot cap_cmim w=28.8u l=28.8u
+
+.ends cotap_capbank

@@ -1,0 +1,149 @@
+# =============================================================================
+# figures.test : tests of the bench figures script
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set cases  [file join $root tests cases]
+set script [file join $root benches figures.tcl]
+source $script
+
+proc table {names rows} {
+    return [dict create names $names rows $rows]
+}
+
+# runs the script as the sign-off tool does, on one case file
+proc run_script {case name args} {
+    global cases script
+    set folder [makeDirectory run_[clock clicks]]
+    if {$case ne ""} {
+        file copy -force [file join $cases $case] [file join $folder $name]
+    }
+    set status [catch {
+        exec env SIGNOFF_DIR=$folder tclsh $script {*}$args 2>@1
+    } output]
+    removeDirectory [file tail $folder]
+    return [list $status $output]
+}
+
+# -----------------------------------------------------------------------------
+# Decisions and Vx
+# -----------------------------------------------------------------------------
+
+test top-right {known answer: every judged decision right} -body {
+    lassign [run_script top_right.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^raw_right = 10$} $output] \
+        [regexp -line {^vx_untouched = 1.47000$} $output] \
+        [regexp -line {^vx_touched = 1.02000$} $output] \
+        [regexp -line {^vx_separation = 0.45000$} $output] \
+        [regexp -line {^vx_untouched_error_pct = -2.0000$} $output] \
+        [regexp -line {^top_min_v = -0.12000$} $output]
+} -result {0 1 1 1 1 1 1}
+
+test top-inverted {raw of the wrong sign scores no decision} -body {
+    lassign [run_script top_inverted.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^raw_right = 0$} $output]
+} -result {0 1}
+
+test top-ideal-ratio {the ideal Vx follows C and Cp, not their sum alone} -body {
+    # 2.5 pF against 5 pF gives 1.0 V; 1.47 V is then 47% high
+    lassign [run_script top_right.dat top.dat top 2.5e-12 5e-12] status output
+    list $status [regexp -line {^vx_untouched_error_pct = 47.0000$} $output]
+} -result {0 1}
+
+test top-late-decision {a decision still mid-swing when read counts as wrong} -body {
+    # raw crosses 0.6 V at the read point of k = 3 (3.25T = 99.18 us)
+    set period [expr {1.0 / 32768}]
+    set t3 [expr {3.25 * $period}]
+    set rows [list {0 0 1.2 1.5} [list [expr {$t3 - 1e-6}] 0 1.2 1.5] \
+        [list [expr {$t3 + 1e-6}] 1.2 1.2 1.0] {213.6e-6 1.2 1.2 1.0} \
+        {213.8e-6 0 1.2 1.5} {380e-6 0 1.2 1.5}]
+    set result [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12]
+    list [dict get $result decision_03] [dict get $result raw_right]
+} -result {x 9}
+
+test top-minimum-early {the lowest top voltage is found early in the run} -body {
+    set rows {{0 0 1.2 -0.20} {1e-6 0 1.2 1.5} {200e-6 0 1.2 -0.05} {380e-6 0 1.2 1.5}}
+    dict get [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12] top_min_v
+} -result -0.20000
+
+test top-minimum-late {the lowest top voltage is found late in the run} -body {
+    set rows {{0 0 1.2 -0.05} {1e-6 0 1.2 1.5} {200e-6 0 1.2 -0.20} {380e-6 0 1.2 1.5}}
+    dict get [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12] top_min_v
+} -result -0.20000
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+test power-flat {known answer: constant currents out of every source} -body {
+    lassign [run_script power_flat.dat power.dat power] status output
+    list $status [regexp -line {^power_vdd_uw = 0.33000$} $output] \
+        [regexp -line {^power_vddd_uw = 0.01200$} $output] \
+        [regexp -line {^power_vr_uw = 1.50000$} $output] \
+        [regexp -line {^power_vth_uw = 0.00000$} $output] \
+        [regexp -line {^total_uw = 1.84200$} $output]
+} -result {0 1 1 1 1 1}
+
+test power-window {only periods 2 to 4 count} -body {
+    # 10 uA from vr before T, 1 uA from T on: the window sees 1.5 uW
+    set period [expr {1.0 / 32768}]
+    set before [expr {$period - 1e-9}]
+    set rows [list {0 3.3 0 1.2 0 1.5 -1e-5 1.25 0} [list $before 3.3 0 1.2 0 1.5 -1e-5 1.25 0] \
+        [list $period 3.3 0 1.2 0 1.5 -1e-6 1.25 0] {130e-6 3.3 0 1.2 0 1.5 -1e-6 1.25 0}]
+    set names {time vdd ivdd vddd ivddd vr ivr vth ivth}
+    dict get [figures::power [table $names $rows]] total_uw
+} -result 1.50000
+
+test power-pulse {a pulse of current over half the window gives half its power} -body {
+    set period [expr {1.0 / 32768}]
+    set middle [expr {2.5 * $period}]
+    set rows [list {0 3.3 -2e-7 1.2 0 1.5 0 1.25 0} [list $middle 3.3 -2e-7 1.2 0 1.5 0 1.25 0] \
+        [list [expr {$middle + 1e-12}] 3.3 0 1.2 0 1.5 0 1.25 0] {130e-6 3.3 0 1.2 0 1.5 0 1.25 0}]
+    set names {time vdd ivdd vddd ivddd vr ivr vth ivth}
+    format %.3f [dict get [figures::power [table $names $rows]] power_vdd_uw]
+} -result 0.330
+
+test power-sign {a source that takes current back counts as negative power} -body {
+    set rows {{0 3.3 1e-7 1.2 0 1.5 0 1.25 0} {130e-6 3.3 1e-7 1.2 0 1.5 0 1.25 0}}
+    set names {time vdd ivdd vddd ivddd vr ivr vth ivth}
+    dict get [figures::power [table $names $rows]] power_vdd_uw
+} -result -0.33000
+
+# -----------------------------------------------------------------------------
+# Missing and garbled input
+# -----------------------------------------------------------------------------
+
+test missing-table {no table: the script fails and prints no figure} -body {
+    lassign [run_script "" top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test garbled-number {a nan in the table fails} -body {
+    lassign [run_script top_garbled.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^\w+ = } $output] [regexp {not a number} $output]
+} -result {1 0 1}
+
+test short-row {a row with a missing field fails} -body {
+    lassign [run_script top_short.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp {fields where} $output]
+} -result {1 1}
+
+test missing-column {a table without the top column fails} -body {
+    lassign [run_script power_flat.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp {no column} $output]
+} -result {1 1}
+
+test short-run {a run that ended before the last read fails} -body {
+    set rows {{0 0 1.2 1.5} {200e-6 0 1.2 1.5}}
+    figures::top [table {time raw vddd top} $rows] 10e-12 10e-12
+} -returnCodes error -match glob -result {time * lies outside the table}
+
+test bad-capacitance {a capacitance that is no number fails} -body {
+    lassign [run_script top_right.dat top.dat top 10p 10e-12] status output
+    list $status [regexp {no capacitance} $output]
+} -result {1 1}
+
+cleanupTests
