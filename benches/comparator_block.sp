@@ -37,32 +37,38 @@ Xcmp   inp    inn    strobe dec  vdd  0 cotap_comparator
 Xlvd   dec    raw    vddd   0    cotap_leveldown
 Xload  rawb   raw    vddd   0    sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* A looser reltol lets the kit's MIM and PSP models stop with 'timestep too
+* small' at the start of regeneration.
+.option method=gear reltol=1e-5
 .save v(strobe) v(dec) v(raw) v(inn) i(Vvdd) i(Vvddd)
 .tran 100n {t0+2.75*per}
 
 .control
 run
 
-* decision 1 touched, decision 2 untouched
-let t1     = t0 + per
-let t2     = t0 + 2*per
-let half   = vdd/2
-let vddd_half = vddd/2
-let rest1  = t1 - 10n
-let rest2  = t2 - 10n
-let end1   = t1 + 50n
-let end2   = t2 + 50n
-let hold1  = t1 + 0.7*per
-let hold2  = t2 + 0.7*per
-let first  = t0 + 0.75*per
-let last   = t0 + 2.75*per
+* decision 1 is touched, decision 2 untouched
+let t1       = t0 + per
+let t2       = t0 + 2*per
+let half     = vdd/2
+let low_half = vddd/2
+let rest1    = t1 - 10n
+let rest2    = t2 - 10n
+let end1     = t1 + 50n
+let end2     = t2 + 50n
+let hold1    = t1 + 0.7*per
+let hold2    = t2 + 0.7*per
+let eval1    = t1 + 1u
+let eval2    = t1 + 0.5*per - 1u
+let reset1   = t1 + 0.5*per + 1u
+let reset2   = t2 - 1u
+let first    = t0 + 0.75*per
+let last     = t0 + 2.75*per
 
-* resolve and level-down delays
-meas tran delay_dec_touched   trig v(strobe) val=$&half rise=1 td=$&t1 targ v(dec) val=$&half rise=1 td=$&t1
-meas tran delay_dec_untouched trig v(strobe) val=$&half rise=1 td=$&t2 targ v(dec) val=$&half fall=1 td=$&t2
-meas tran delay_raw_touched   trig v(strobe) val=$&half rise=1 td=$&t1 targ v(raw) val=$&vddd_half rise=1 td=$&t1
-meas tran delay_raw_untouched trig v(strobe) val=$&half rise=1 td=$&t2 targ v(raw) val=$&vddd_half fall=1 td=$&t2
+* delays from strobe to dec and raw
+meas tran t_dec_touched   trig v(strobe) val=$&half rise=1 td=$&t1 targ v(dec) val=$&half     rise=1 td=$&t1
+meas tran t_dec_untouched trig v(strobe) val=$&half rise=1 td=$&t2 targ v(dec) val=$&half     fall=1 td=$&t2
+meas tran t_raw_touched   trig v(strobe) val=$&half rise=1 td=$&t1 targ v(raw) val=$&low_half rise=1 td=$&t1
+meas tran t_raw_untouched trig v(strobe) val=$&half rise=1 td=$&t2 targ v(raw) val=$&low_half fall=1 td=$&t2
 
 * kickback on inn
 meas tran inn_rest1 find v(inn) at=$&rest1
@@ -72,43 +78,44 @@ meas tran inn_min1  min  v(inn) from=$&t1 to=$&end1
 meas tran inn_max2  max  v(inn) from=$&t2 to=$&end2
 meas tran inn_min2  min  v(inn) from=$&t2 to=$&end2
 
-* held levels late in the reset phase
-meas tran dec_held_touched   find v(dec) at=$&hold1
-meas tran dec_held_untouched find v(dec) at=$&hold2
-meas tran raw_held_touched   find v(raw) at=$&hold1
-meas tran raw_held_untouched find v(raw) at=$&hold2
+* levels held late in the reset phase
+meas tran dec_touched_v   find v(dec) at=$&hold1
+meas tran dec_untouched_v find v(dec) at=$&hold2
+meas tran raw_touched_v   find v(raw) at=$&hold1
+meas tran raw_untouched_v find v(raw) at=$&hold2
 
-* supply current over two whole periods
-meas tran ivdd_avg  avg i(Vvdd)  from=$&first to=$&last
-meas tran ivddd_avg avg i(Vvddd) from=$&first to=$&last
+* supply currents over two whole periods
+meas tran i_vdd  avg i(Vvdd)  from=$&first to=$&last
+meas tran i_vddd avg i(Vvddd) from=$&first to=$&last
+
+* idle current after regeneration and in reset
+meas tran i_eval  avg i(Vvdd) from=$&eval1  to=$&eval2
+meas tran i_reset avg i(Vvdd) from=$&reset1 to=$&reset2
 
 let kick = abs(inn_max1 - inn_rest1)
-if abs(inn_min1 - inn_rest1) > kick
+if abs(inn_min1 - inn_rest1) gt kick
   let kick = abs(inn_min1 - inn_rest1)
 end
-if abs(inn_max2 - inn_rest2) > kick
+if abs(inn_max2 - inn_rest2) gt kick
   let kick = abs(inn_max2 - inn_rest2)
 end
-if abs(inn_min2 - inn_rest2) > kick
+if abs(inn_min2 - inn_rest2) gt kick
   let kick = abs(inn_min2 - inn_rest2)
 end
 
 * figures
-let resolve_touched_ns   = delay_dec_touched*1e9
-let resolve_untouched_ns = delay_dec_untouched*1e9
-let raw_touched_ns       = delay_raw_touched*1e9
-let raw_untouched_ns     = delay_raw_untouched*1e9
+let resolve_touched_ns   = t_dec_touched*1e9
+let resolve_untouched_ns = t_dec_untouched*1e9
+let raw_touched_ns       = t_raw_touched*1e9
+let raw_untouched_ns     = t_raw_untouched*1e9
 let kickback_mv          = kick*1e3
-let dec_touched_v        = dec_held_touched
-let dec_untouched_v      = dec_held_untouched
-let raw_touched_v        = raw_held_touched
-let raw_untouched_v      = raw_held_untouched
-let power_vdd_uw         = -ivdd_avg*vdd*1e6
-let power_vddd_uw        = -ivddd_avg*vddd*1e6
+let power_vdd_uw         = -i_vdd*vdd*1e6
+let power_vddd_uw        = -i_vddd*vddd*1e6
+let idle_eval_na         = -i_eval*1e9
+let idle_reset_na        = -i_reset*1e9
 print resolve_touched_ns resolve_untouched_ns raw_touched_ns raw_untouched_ns
 print kickback_mv
-print dec_touched_v dec_untouched_v raw_touched_v raw_untouched_v
-print power_vdd_uw power_vddd_uw
+print power_vdd_uw power_vddd_uw idle_eval_na idle_reset_na
 .endc
 
 .end

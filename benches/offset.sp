@@ -11,22 +11,24 @@ COTAP comparator offset bench
 .csparam vdd   = {vdd}
 .csparam vth   = {vth}
 
-.option method=gear reltol=1e-4
+* reltol is tight on purpose. At 1e-4 about one sample in fifteen stopped with
+* 'timestep too small' at the start of regeneration, and at 1e-3 the offset
+* moved by several mV.
+.option method=gear reltol=1e-5
 
 * supplies
 Vvdd   vdd    0      {vdd}
 Vvddd  vddd   0      {vddd}
 
-* threshold and shared node, each through 1 kOhm. The first decision is
-* taken well above vth so that the output latch holds a defined state,
-* rather than the balanced point of the operating point, when vin is judged.
+* threshold and shared node, each through 1 kOhm
 Vth    vths   0      {vth}
 Rth    vths   inn    1k
 Vx     vxs    0      PWL(0 {vth+preset} {tchange} {vth+preset} {tchange+5n} {vin})
 Rx     vxs    inp    1k
 Cx     inp    0      5p
 
-* preset decision at 20 ns, measured decision at 320 ns
+* The first decision is taken well above vth, so the output latch leaves the
+* balanced state of the operating point before the judged decision at 320 ns.
 Vstb   stbs   0      PULSE(0 {vdd} 20n 5n 5n 100n 300n)
 Rstb   stbs   strobe 100
 
@@ -45,40 +47,51 @@ set low   = "$&bound"
 let bound = vth + 0.1
 set high  = "$&bound"
 
-* window ends must give opposite calls
-alterparam vin = $low
-reset
-tran 1n 600n
-let touched = v(dec)[length(v(dec)) - 1] gt $half
-set low_ok = "$&touched"
-destroy all
+* runs 1 and 2 check the window ends, runs 3 to 13 bisect
+set run = 1
+repeat 13
+  if $run = 1
+    set vin = $low
+  end
+  if $run = 2
+    set vin = $high
+  end
+  if $run gt 2
+    let middle = ($low + $high)/2
+    set vin = "$&middle"
+  end
 
-alterparam vin = $high
-reset
-tran 1n 600n
-let touched = v(dec)[length(v(dec)) - 1] gt $half
-set high_ok = "$&touched"
-destroy all
-
-if $low_ok = 0 or $high_ok = 1
-  echo "Error: no trip point between $low and $high V (calls $low_ok and $high_ok)"
-  quit 1
-end
-
-* bisection on the touched call
-repeat 11
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam vin = $middle
+  alterparam vin = $vin
   reset
   tran 1n 600n
-  let touched = v(dec)[length(v(dec)) - 1] gt $half
-  if touched
-    set low = $middle
-  else
-    set high = $middle
-  end
+  let finished = time[length(time) - 1] gt 599e-9
+  let touched  = v(dec)[length(v(dec)) - 1] gt $half
+  set finished = "$&finished"
+  set touched  = "$&touched"
   destroy all
+
+  if $finished = 0
+    echo "Error: the run at vin = $vin V stopped early"
+    quit 1
+  end
+  if $run = 1 and $touched = 0
+    echo "Error: untouched call at vin = $vin V, no trip point in the window"
+    quit 1
+  end
+  if $run = 2 and $touched = 1
+    echo "Error: touched call at vin = $vin V, no trip point in the window"
+    quit 1
+  end
+  if $run gt 2
+    if $touched = 1
+      set low = $vin
+    else
+      set high = $vin
+    end
+  end
+
+  let next = $run + 1
+  set run  = "$&next"
 end
 
 let offset_mv = 1000*(($low + $high)/2 - $vth)

@@ -1,4 +1,8 @@
 COTAP power in range A, electrode touched
+* =============================================================================
+* power_a.sp : power in range A, touched
+* =============================================================================
+
 .param cbase = 10p
 .param range = 1
 .include benches/power_bench.spice

@@ -1,4 +1,8 @@
 COTAP whole circuit in range A, touched from 1.25T to 6.75T
+* =============================================================================
+* top_a.sp : whole circuit in range A
+* =============================================================================
+
 .param cbase = 10p
 .param range_first = 0
 .param range_then  = 1

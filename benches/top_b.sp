@@ -1,4 +1,8 @@
 COTAP whole circuit in range B, touched from 1.25T to 6.75T
+* =============================================================================
+* top_b.sp : whole circuit in range B
+* =============================================================================
+
 .param cbase = 2.5p
 .param range_first = 1
 .param range_then  = 0

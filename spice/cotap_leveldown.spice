@@ -4,7 +4,7 @@
 
 .subckt cotap_leveldown in out vddd vss
 
-* hv input stage on vddd
+* hv inverter on vddd, wide pmos since its gate drive is only vddd
 XMhp   outb  in    vddd vddd sg13_hv_pmos w=4u    l=0.4u
 XMhn   outb  in    vss  vss  sg13_hv_nmos w=0.5u  l=0.45u
 
