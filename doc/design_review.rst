@@ -5,10 +5,10 @@ COTAP design review
 1 Scope
 =======
 
-The plan of COTAP was reviewed before design work by reviewers who had only
-the specification and the plan. They worked concrete cases through it by hand
-and reported faults that they could show. A second reading of the plan later
-added two cases on the transistor benches. No circuit was simulated in either
+The plan of COTAP was reviewed before design work against the specification
+alone. Concrete cases were worked through it by hand, and only faults that
+could be shown were kept. A second reading of the plan later added two cases
+on the transistor benches (R-1 and R-2). No circuit was simulated in either
 review. The plan carries every fix below.
 
 2 Findings

@@ -11,21 +11,21 @@ Xclkbp     clkb       clk        vdd        vdd  sg13_hv_pmos w=0.6u l=0.4u
 Xclkbn     clkb       clk        vss        vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ----------------------------------------------------------------------------
-* Strobe lead
+* Hold-off of p2
 * ----------------------------------------------------------------------------
 * The end of the share phase waits about 150 ns after the rising clk edge, so
 * the comparator has resolved before p2 opens. Six long nmos in series
 * discharge the MIM slowly and the pmos restores it at once, so the falling
 * clk edge passes undelayed. Long channels keep the delay nearly the same at
 * every corner.
-Xleadp     slow       clk        vdd        vdd  sg13_hv_pmos w=0.3u l=0.4u
-Xlead1     slow       clk        stack1     vss  sg13_hv_nmos w=0.3u l=10u
-Xlead2     stack1     clk        stack2     vss  sg13_hv_nmos w=0.3u l=10u
-Xlead3     stack2     clk        stack3     vss  sg13_hv_nmos w=0.3u l=10u
-Xlead4     stack3     clk        stack4     vss  sg13_hv_nmos w=0.3u l=10u
-Xlead5     stack4     clk        stack5     vss  sg13_hv_nmos w=0.3u l=10u
-Xlead6     stack5     clk        vss        vss  sg13_hv_nmos w=0.3u l=10u
-Xleadcap   slow       vss        cap_cmim   w=8u l=8u
+Xholdp     slow       clk        vdd        vdd  sg13_hv_pmos w=0.3u l=0.4u
+Xhold1     slow       clk        stack1     vss  sg13_hv_nmos w=0.3u l=10u
+Xhold2     stack1     clk        stack2     vss  sg13_hv_nmos w=0.3u l=10u
+Xhold3     stack2     clk        stack3     vss  sg13_hv_nmos w=0.3u l=10u
+Xhold4     stack3     clk        stack4     vss  sg13_hv_nmos w=0.3u l=10u
+Xhold5     stack4     clk        stack5     vss  sg13_hv_nmos w=0.3u l=10u
+Xhold6     stack5     clk        vss        vss  sg13_hv_nmos w=0.3u l=10u
+Xholdcap   slow       vss        cap_cmim   w=8u l=8u
 
 * long channels limit crossbar current on the slow ramp
 Xlatep     late       slow       vdd        vdd  sg13_hv_pmos w=0.3u l=3u
