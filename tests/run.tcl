@@ -25,7 +25,7 @@ if {[file exists tests/misses]} {
 }
 
 foreach file [lsort [glob -directory tests *.test]] {
-    set status [catch {exec tclsh $file 2>@1} output]
+    catch {exec tclsh $file 2>@1} output
     puts $output
     if {![regexp -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
             $output -> total good skipped bad]} {
@@ -52,8 +52,7 @@ puts "own tests: $passed passed, $failed failed"
 # Sign-off
 # -----------------------------------------------------------------------------
 foreach config $argv {
-    set status [catch {exec signoff run $config >@stdout 2>@stderr}]
-    if {$status == 0} {
+    if {![catch {exec signoff run $config >@stdout 2>@stderr}]} {
         incr passed
     } else {
         puts "signoff run $config did not pass"
