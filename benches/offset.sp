@@ -13,7 +13,7 @@ COTAP comparator offset bench
 
 * reltol is tight on purpose. At 1e-4 about one sample in fifteen stopped with
 * 'timestep too small' at the start of regeneration, and at 1e-3 the offset
-* moved by several mV.
+* moved by up to 75 mV.
 .option method=gear reltol=1e-5
 
 * supplies
