@@ -49,4 +49,9 @@ test offset-outside {an offset beyond the window fails and prints no figure} -bo
     list [expr {$status != 0}] $offset
 } -result {1 {}}
 
+test offset-outside-low {an offset below the window fails and prints no figure} -body {
+    lassign [run_offset -0.2] status offset
+    list [expr {$status != 0}] $offset
+} -result {1 {}}
+
 cleanupTests
