@@ -7,11 +7,22 @@
 * Metal5) sits on bot, so the larger bottom-plate parasitic loads the driven
 * node and stays off the shared node.
 
-.subckt cotap_capbank top bot sec
+.subckt cotap_capbank top bot sec vss
+
+* vss ties the substrate under the bank through a ptap ring and carries no
+* device of its own.
+
+* The pad cell and the switch junctions on pad add about 0.24 pF to the
+* electrode. The same capacitance beside C keeps the untouched Vx at VR in
+* both ranges. The layout script holds the same side and changes with it.
+.param compensation_side = 12.6u
 
 * fixed section, 2.5 pF
 XC1 top bot cap_cmim w=28.8u l=28.8u
 XC2 top bot cap_cmim w=28.8u l=28.8u
+
+* pad compensation, 0.240 pF (0.238 pF of area, 2.0 fF of edge)
+XC9 top bot cap_cmim w={compensation_side} l={compensation_side}
 
 * range A section, 7.5 pF
 XC3 sec bot cap_cmim w=28.8u l=28.8u
