@@ -55,6 +55,10 @@ end
 
 let cap_a = 1e12*charge_a/final_a
 let cap_b = 1e12*charge_b/final_b
+if cap_a <= 0
+  echo "error: range A holds no charge ($&cap_a pF)"
+  quit 1
+end
 if cap_b <= 0
   echo "error: range B holds no charge ($&cap_b pF)"
   quit 1
