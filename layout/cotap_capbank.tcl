@@ -2,8 +2,10 @@
 # cotap_capbank.tcl : sampling capacitor bank layout
 # =============================================================================
 
+# MIM side of the pad compensation, kept equal to the schematic's
 set compensation_side 12.6
 
+# unit, plate spacing and strap width
 set unit_side 28.8
 set gap       4.0
 set bar       2.0
@@ -63,7 +65,6 @@ set inset 0.8
 
 set rows    [llength $floorplan]
 set columns [llength [lindex $floorplan 0]]
-set width   [expr {$columns * $pitch - $gap}]
 set height  [expr {$rows * $pitch - $gap}]
 set middle  [expr {$plate / 2.0}]
 set half    [expr {$bar / 2.0}]
@@ -211,14 +212,14 @@ set rx1 [expr {$bx1 - 2.0 - $ring}]
 set ry1 [expr {$by1 - 2.0 - $ring}]
 set rx2 [expr {$bx2 + 2.0 + $ring}]
 set ry2 [expr {$by2 + 2.0 + $ring}]
-foreach {x1 y1 x2 y2} [list \
+foreach {left bottom right top} [list \
         $rx1 $ry1 $rx2 [expr {$ry1 + $ring}] \
         $rx1 [expr {$ry2 - $ring}] $rx2 $ry2 \
         $rx1 $ry1 [expr {$rx1 + $ring}] $ry2 \
         [expr {$rx2 - $ring}] $ry1 $rx2 $ry2] {
-    paint_box ptap $x1 $y1 $x2 $y2
-    paint_box ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    paint_box m1 $x1 $y1 $x2 $y2
+    paint_box ptap $left $bottom $right $top
+    paint_box ptapc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+    paint_box m1 $left $bottom $right $top
 }
 
 # -----------------------------------------------------------------------------
