@@ -1,0 +1,384 @@
+# =============================================================================
+# cotap_comparator.tcl : StrongARM comparator layout in Magic
+# =============================================================================
+
+set root [pwd]
+file mkdir [file join $root build layout]
+
+box values 0 0 0 0
+load cotap_comparator
+snap internal
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Square of a via layer with its two metals, centred on a point.
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc bbox {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Places a generated device with one corner of its own bounding box on a
+# point: anchor ll puts the lower-left there, ul the upper-left.
+proc place {name generator anchor x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    lassign [bbox $name] x1 y1 x2 y2
+    select cell $name
+    if {$anchor eq "ul"} {
+        move to [um $x] [um [expr {$y - ($y2 - $y1)}]]
+    } else {
+        move to [um $x] [um $y]
+    }
+    select clear
+    return [bbox $name]
+}
+
+proc terminal {name pin} {
+    goto $name/$pin
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+# Each row lists name, width, length, gate, drain and source. A dummy has all
+# three on the supply, so LVS drops it.
+set pmos_row {
+    stp     1    0.4  strobe   strobeb  vdd
+    tail    0.5  2    strobeb  tail     vdd
+    dpin_l  4    1    vdd      vdd      vdd
+    inn_a   4    1    inn      dinn     tail
+    inp_a   4    1    inp      dinp     tail
+    inp_b   4    1    inp      dinp     tail
+    inn_b   4    1    inn      dinn     tail
+    dpin_r  4    1    vdd      vdd      vdd
+    dplat_l 1    0.4  vdd      vdd      vdd
+    lpn_a   1    0.4  latp     latn     dinn
+    lpp_a   1    0.4  latn     latp     dinp
+    lpp_b   1    0.4  latn     latp     dinp
+    lpn_b   1    0.4  latp     latn     dinn
+    dplat_r 1    0.4  vdd      vdd      vdd
+    bpp     1    0.4  latp     setb     vdd
+    bnp     1    0.4  latn     rstb     vdd
+    sp1     1    0.4  setb     q        vdd
+    sp2     1    0.4  qb       q        vdd
+    rp1     1    0.4  rstb     qb       vdd
+    rp2     1    0.4  q        qb       vdd
+    op      1    0.4  qb       dec      vdd
+    dp      1    0.4  q        dummy    vdd
+}
+
+set nmos_row {
+    stn     0.5  1    strobe   strobeb  vss
+    rdp     0.5  0.45 strobeb  dinp     vss
+    rdn     0.5  0.45 strobeb  dinn     vss
+    dnlat_l 1    0.45 vss      vss      vss
+    lnn_a   1    0.45 latp     latn     vss
+    lnp_a   1    0.45 latn     latp     vss
+    lnp_b   1    0.45 latn     latp     vss
+    lnn_b   1    0.45 latp     latn     vss
+    dnlat_r 1    0.45 vss      vss      vss
+    rlp     0.5  0.45 strobeb  latp     vss
+    rln     0.5  0.45 strobeb  latn     vss
+    bpn     0.5  0.45 latp     setb     vss
+    bnn     0.5  0.45 latn     rstb     vss
+    sn1     1    0.45 setb     q        setn
+    sn2     1    0.45 qb       setn     vss
+    rn1     1    0.45 rstb     qb       rstn
+    rn2     1    0.45 q        rstn     vss
+    on      0.5  0.45 qb       dec      vss
+    dn      0.5  0.45 q        dummy    vss
+}
+
+# Tracks on Metal3, one a net, in four channels: pmos gates above the pmos
+# row, pmos and nmos drains between the rows, nmos gates below the nmos row.
+set pitch   0.6
+set gap_n   0.6
+set rows_y  0
+
+set channel(nmos_gate)  {vss strobe strobeb latn latp setb qb rstb q}
+set channel(nmos_drain) {vss strobeb dinp dinn latp latn setb rstb q setn qb rstn dec dummy inn}
+set channel(pmos_drain) {vdd strobeb tail dinp dinn latp latn setb rstb q qb dec dummy}
+set channel(pmos_gate)  {vdd strobe strobeb inn inp latn latp setb qb rstb q}
+
+set tap_low   0.0
+set tap_high  0.6
+
+proc track_y {name index} {
+    global base pitch
+    return [expr {$base($name) + $pitch * $index}]
+}
+
+set base(nmos_gate) [expr {$tap_high + 0.8}]
+set nmos_bottom [expr {[track_y nmos_gate [llength $channel(nmos_gate)]] + 0.4}]
+
+# nmos row, bottom-aligned, gates at the bottom
+set x 0.0
+set nmos_top 0.0
+foreach {name w l gate drain source} $nmos_row {
+    lassign [place n_$name sg13_hv_nmos ll $x $nmos_bottom \
+        w $w l $l nf 1 topc 0 botc 1] x1 y1 x2 y2
+    set pins(n_$name) [list G $gate D $drain S $source]
+    set nmos_top [expr {max($nmos_top, $y2)}]
+    set x [expr {$x2 + $gap_n}]
+}
+
+# antenna diode of inn at the end of the nmos row
+set diode_x [expr {$x + 0.4}]
+lassign [place antenna dantenna ll $diode_x $nmos_bottom w 0.78 l 0.78] \
+    dx1 dy1 dx2 dy2
+set nmos_right $dx2
+
+set base(nmos_drain) [expr {$nmos_top + 0.8}]
+set base(pmos_drain) [expr {[track_y nmos_drain [llength $channel(nmos_drain)]] + 0.2}]
+set pmos_bottom_limit [expr {[track_y pmos_drain [llength $channel(pmos_drain)]] + 0.4}]
+
+# pmos row, top-aligned, gates at the top
+set tallest 0.0
+foreach {name w l gate drain source} $pmos_row {
+    set tallest [expr {max($tallest, $w + 1.24)}]
+}
+set pmos_top [expr {$pmos_bottom_limit + $tallest}]
+set x 0.0
+set pmos_bottom $pmos_top
+foreach {name w l gate drain source} $pmos_row {
+    lassign [place p_$name sg13_hv_pmos ul $x $pmos_top \
+        w $w l $l nf 1 topc 1 botc 0] x1 y1 x2 y2
+    set pins(p_$name) [list G $gate D $drain S $source]
+    set pmos_bottom [expr {min($pmos_bottom, $y1)}]
+    set x $x2
+}
+set pmos_right $x
+
+set base(pmos_gate) [expr {$pmos_top + 0.8}]
+set ntap_low  [expr {[track_y pmos_gate [llength $channel(pmos_gate)]] + 0.4}]
+set ntap_high [expr {$ntap_low + 0.6}]
+
+# -----------------------------------------------------------------------------
+# Stubs and tracks
+# -----------------------------------------------------------------------------
+# A stub runs on Metal2 from a terminal to its net's track in the channel on
+# its side, so no two stubs meet.
+set right [expr {max($nmos_right, $pmos_right)}]
+
+proc add_point {channel_name net x} {
+    global extent
+    set key $channel_name,$net
+    if {[info exists extent($key)]} {
+        lassign $extent($key) low high
+        set extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set extent($key) [list $x $x]
+    }
+}
+
+proc stub {channel_name net x y} {
+    global channel
+    set index [lsearch -exact $channel($channel_name) $net]
+    if {$index < 0} {
+        error "net $net has no track in channel $channel_name"
+    }
+    set track [track_y $channel_name $index]
+    if {$track > $y} {
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$track + 0.15}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] $y
+    }
+    cut via2 $x $track
+    add_point $channel_name $net $x
+}
+
+foreach {name w l gate drain source} $pmos_row {
+    dict for {pin value} $pins(p_$name) {
+        lassign [terminal p_$name $pin] x y
+        stub [expr {$pin eq "G" ? "pmos_gate" : "pmos_drain"}] $value $x $y
+    }
+}
+foreach {name w l gate drain source} $nmos_row {
+    dict for {pin value} $pins(n_$name) {
+        lassign [terminal n_$name $pin] x y
+        stub [expr {$pin eq "G" ? "nmos_gate" : "nmos_drain"}] $value $x $y
+    }
+}
+lassign [terminal antenna D1] diode_cx diode_cy
+stub nmos_drain inn $diode_cx $diode_cy
+
+# Metal1 frame on the diode's substrate ring, for M1.c1, and a bar to the tap
+rect metal1 [expr {$diode_cx - 0.88}] [expr {$diode_cy - 0.88}] \
+    [expr {$diode_cx + 0.88}] [expr {$diode_cy - 0.62}]
+rect metal1 [expr {$diode_cx - 0.88}] [expr {$diode_cy + 0.62}] \
+    [expr {$diode_cx + 0.88}] [expr {$diode_cy + 0.88}]
+rect metal1 [expr {$diode_cx - 0.88}] [expr {$diode_cy - 0.88}] \
+    [expr {$diode_cx - 0.62}] [expr {$diode_cy + 0.88}]
+rect metal1 [expr {$diode_cx + 0.62}] [expr {$diode_cy - 0.88}] \
+    [expr {$diode_cx + 0.88}] [expr {$diode_cy + 0.88}]
+rect metal1 [expr {$diode_cx - 0.3}] [expr {$tap_low + 0.1}] \
+    [expr {$diode_cx + 0.3}] [expr {$diode_cy - 0.7}]
+
+# -----------------------------------------------------------------------------
+# Links between channels
+# -----------------------------------------------------------------------------
+# A net with tracks in more than one channel gets a vertical Metal4 link to
+# the right of the rows. The supplies also reach their tap strips there.
+set link_x [expr {$right + 1.0}]
+set links {}
+foreach net {vss vdd strobe strobeb inn inp tail dinp dinn latp latn
+             setb rstb q qb setn rstn dec dummy} {
+    set ys {}
+    foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
+        set index [lsearch -exact $channel($name) $net]
+        if {$index >= 0 && [info exists extent($name,$net)]} {
+            lappend ys [track_y $name $index]
+        }
+    }
+    if {$net eq "vss"} {
+        lappend ys [expr {($tap_low + $tap_high) / 2}]
+    }
+    if {$net eq "vdd"} {
+        lappend ys [expr {($ntap_low + $ntap_high) / 2}]
+    }
+    if {[llength $ys] < 2 && $net ne "inn"} {
+        continue
+    }
+    set column($net) $link_x
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$link_x - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
+        [expr {$link_x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
+        set index [lsearch -exact $channel($name) $net]
+        if {$index >= 0 && [info exists extent($name,$net)]} {
+            cut via3 $link_x [track_y $name $index]
+            add_point $name $net $link_x
+        }
+    }
+    set link_x [expr {$link_x + $pitch}]
+}
+
+foreach key [array names extent] {
+    lassign [split $key ,] name net
+    lassign $extent($key) low high
+    set y [track_y $name [lsearch -exact $channel($name) $net]]
+    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] \
+        [expr {$high + 0.15}] [expr {$y + 0.15}]
+}
+
+# -----------------------------------------------------------------------------
+# Taps and well
+# -----------------------------------------------------------------------------
+set tap_right [expr {$link_x + 0.4}]
+rect hvpsd   -0.8 $tap_low $tap_right $tap_high
+rect metal1  -0.6 [expr {$tap_low + 0.1}] [expr {$tap_right - 0.2}] [expr {$tap_high - 0.1}]
+rect hvpsc   -0.55 [expr {$tap_low + 0.15}] [expr {$tap_right - 0.25}] [expr {$tap_high - 0.15}]
+
+rect nwell   -1.6 [expr {$pmos_bottom}] [expr {$pmos_right + 0.8}] [expr {$ntap_high + 0.8}]
+rect hvnsd   -0.8 $ntap_low [expr {$pmos_right}] $ntap_high
+rect metal1  -0.6 [expr {$ntap_low + 0.1}] [expr {$pmos_right - 0.2}] [expr {$ntap_high - 0.1}]
+rect hvnsc   -0.55 [expr {$ntap_low + 0.15}] [expr {$pmos_right - 0.25}] [expr {$ntap_high - 0.15}]
+
+# Supply links end in a via stack on their tap strip. The vdd link stays
+# outside the well, so its stack sits on a Metal1 leg of the n-tap strip.
+proc stack {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via1 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via3 $x $y
+}
+stack $column(vss) [expr {($tap_low + $tap_high) / 2}]
+set ntap_mid [expr {($ntap_low + $ntap_high) / 2}]
+rect metal1 [expr {$pmos_right - 0.4}] [expr {$ntap_low + 0.1}] \
+    [expr {$column(vdd) + 0.2}] [expr {$ntap_high - 0.1}]
+stack $column(vdd) $ntap_mid
+
+# -----------------------------------------------------------------------------
+# vth decoupling
+# -----------------------------------------------------------------------------
+# Four 25 um units in a square, top plates joined on TopMetal1 and bottom
+# plates on Metal5. inn reaches the top plates from the top of its link.
+set mim_x  [expr {$link_x + 3.0}]
+set mim_y  0.0
+set unit   26.2
+set space  3.0
+set index 0
+foreach {column_index row_index} {0 0 1 0 0 1 1 1} {
+    incr index
+    place mim_$index cap_cmim ll \
+        [expr {$mim_x + $column_index * ($unit + $space)}] \
+        [expr {$mim_y + $row_index * ($unit + $space)}] w 25 l 25
+}
+set mim_span [expr {2 * $unit + $space}]
+set centre_low  [expr {$unit / 2}]
+set centre_high [expr {$unit * 1.5 + $space}]
+
+foreach c [list $centre_low $centre_high] {
+    rect metal6 [expr {$mim_x + $centre_low}] [expr {$mim_y + $c - 1.0}] \
+        [expr {$mim_x + $centre_high}] [expr {$mim_y + $c + 1.0}]
+    rect metal6 [expr {$mim_x + $c - 1.0}] [expr {$mim_y + $centre_low}] \
+        [expr {$mim_x + $c + 1.0}] [expr {$mim_y + $centre_high}]
+    rect metal5 [expr {$mim_x + $unit - 0.5}] [expr {$mim_y + $c - 8.0}] \
+        [expr {$mim_x + $unit + $space + 0.5}] [expr {$mim_y + $c - 6.0}]
+    rect metal5 [expr {$mim_x + $c - 8.0}] [expr {$mim_y + $unit - 0.5}] \
+        [expr {$mim_x + $c - 6.0}] [expr {$mim_y + $unit + $space + 0.5}]
+}
+
+# bottom plates to the vss link on Metal5, clear of the inn pad
+set vss_y [expr {($tap_low + $tap_high) / 2}]
+cut via4 $column(vss) [expr {$vss_y + 1.0}]
+rect metal5 [expr {$column(vss) - 0.4}] [expr {$vss_y + 0.4}] \
+    [expr {$mim_x + 0.5}] [expr {$vss_y + 1.6}]
+
+# top plates to inn through a TopVia1 pad above the n-tap strip, where no
+# other link runs
+set inn_low [track_y nmos_drain [lsearch -exact $channel(nmos_drain) inn]]
+set pad_x   $column(inn)
+set pad_y   [expr {$ntap_high + 2.0}]
+rect metal4 [expr {$pad_x - 0.15}] [expr {$inn_low - 0.15}] \
+    [expr {$pad_x + 0.15}] [expr {$pad_y + 0.15}]
+cut via4 $pad_x $pad_y
+rect metal5 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] \
+    [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+rect via5   [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] \
+    [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
+rect metal6 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] \
+    [expr {$mim_x + $centre_low}] [expr {$pad_y + 1.0}]
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+# Labels on the Metal3 tracks, in the order of the schematic's subckt line.
+set index 0
+foreach {port name} {inp pmos_gate inn pmos_gate strobe pmos_gate
+                     dec pmos_drain vdd pmos_drain vss nmos_drain} {
+    incr index
+    lassign $extent($name,$port) low high
+    set y [track_y $name [lsearch -exact $channel($name) $port]]
+    box [um [expr {$low - 0.1}]] [um [expr {$y - 0.1}]] \
+        [um [expr {$low + 0.1}]] [um [expr {$y + 0.1}]]
+    label $port c metal3
+    port make $index
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+select top cell
+gds write [file join $root build layout cotap_comparator.gds]
+quit -noprompt
