@@ -85,38 +85,40 @@ set pmos_row {
     dp      1    0.4  q        dummy    vdd
 }
 
+# The nmos rows name the pmos device that each sits under where the row has
+# room, so the latch and the output latch keep their wires short.
 set nmos_row {
-    stn     0.5  1    strobe   strobeb  vss
-    rdp     0.5  0.45 strobeb  dinp     vss
-    rdn     0.5  0.45 strobeb  dinn     vss
-    dnlat_l 1    0.45 vss      vss      vss
-    lnn_a   1    0.45 latp     latn     vss
-    lnp_a   1    0.45 latn     latp     vss
-    lnp_b   1    0.45 latn     latp     vss
-    lnn_b   1    0.45 latp     latn     vss
-    dnlat_r 1    0.45 vss      vss      vss
-    rlp     0.5  0.45 strobeb  latp     vss
-    rln     0.5  0.45 strobeb  latn     vss
-    bpn     0.5  0.45 latp     setb     vss
-    bnn     0.5  0.45 latn     rstb     vss
-    sn1     1    0.45 setb     q        setn
-    sn2     1    0.45 qb       setn     vss
-    rn1     1    0.45 rstb     qb       rstn
-    rn2     1    0.45 q        rstn     vss
-    on      0.5  0.45 qb       dec      vss
-    dn      0.5  0.45 q        dummy    vss
+    stn     0.5  1    strobe   strobeb  vss   stp
+    rdp     0.5  0.45 strobeb  dinp     vss   dpin_r
+    rdn     0.5  0.45 strobeb  dinn     vss   -
+    dnlat_l 1    0.45 vss      vss      vss   dplat_l
+    lnn_a   1    0.45 latp     latn     vss   lpn_a
+    lnp_a   1    0.45 latn     latp     vss   lpp_a
+    lnp_b   1    0.45 latn     latp     vss   lpp_b
+    lnn_b   1    0.45 latp     latn     vss   lpn_b
+    dnlat_r 1    0.45 vss      vss      vss   dplat_r
+    rlp     0.5  0.45 strobeb  latp     vss   -
+    rln     0.5  0.45 strobeb  latn     vss   -
+    bpn     0.5  0.45 latp     setb     vss   -
+    bnn     0.5  0.45 latn     rstb     vss   -
+    sn1     1    0.45 setb     q        setn  sp1
+    sn2     1    0.45 qb       setn     vss   sp2
+    rn1     1    0.45 rstb     qb       rstn  rp1
+    rn2     1    0.45 q        rstn     vss   rp2
+    on      0.5  0.45 qb       dec      vss   op
+    dn      0.5  0.45 q        dummy    vss   dp
 }
 
 # Tracks on Metal3, one a net, in four channels: pmos gates above the pmos
 # row, pmos and nmos drains between the rows, nmos gates below the nmos row.
-set pitch   0.6
+# The two sides of the latch and of the pair never share a track edge.
+set pitch   0.7
 set gap_n   0.6
-set rows_y  0
 
-set channel(nmos_gate)  {vss strobe strobeb latn latp setb qb rstb q}
-set channel(nmos_drain) {vss strobeb dinp dinn latp latn setb rstb q setn qb rstn dec dummy inn}
-set channel(pmos_drain) {vdd strobeb tail dinp dinn latp latn setb rstb q qb dec dummy}
-set channel(pmos_gate)  {vdd strobe strobeb inn inp latn latp setb qb rstb q}
+set channel(nmos_gate)  {vss strobe latp strobeb latn setb qb rstb q}
+set channel(nmos_drain) {vss dinp strobeb dinn latp setb latn rstb q setn qb rstn dec dummy inn}
+set channel(pmos_drain) {vdd dinp tail dinn latp setb latn rstb q qb dec dummy strobeb}
+set channel(pmos_gate)  {vdd inp strobe inn strobeb latn setb latp qb rstb q}
 
 set tap_low   0.0
 set tap_high  0.6
@@ -126,15 +128,37 @@ proc track_y {name index} {
     return [expr {$base($name) + $pitch * $index}]
 }
 
+# pmos row first, high up, so the nmos row can follow its x positions; it
+# moves down once the nmos row height is known
+set x 0.0
+foreach {name w l gate drain source} $pmos_row {
+    lassign [place p_$name sg13_hv_pmos ul $x 200.0 \
+        w $w l $l nf 1 topc 1 botc 0] x1 y1 x2 y2
+    set pins(p_$name) [list G $gate D $drain S $source]
+    set centre(p_$name) [expr {($x1 + $x2) / 2}]
+    set x $x2
+}
+set pmos_right $x
+
 set base(nmos_gate) [expr {$tap_high + 0.8}]
 set nmos_bottom [expr {[track_y nmos_gate [llength $channel(nmos_gate)]] + 0.4}]
 
 # nmos row, bottom-aligned, gates at the bottom
 set x 0.0
 set nmos_top 0.0
-foreach {name w l gate drain source} $nmos_row {
+foreach {name w l gate drain source under} $nmos_row {
+    box values 0 0 0 0
     lassign [place n_$name sg13_hv_nmos ll $x $nmos_bottom \
         w $w l $l nf 1 topc 0 botc 1] x1 y1 x2 y2
+    if {$under ne "-"} {
+        set wanted [expr {$centre(p_$under) - ($x2 - $x1) / 2}]
+        if {$wanted > $x} {
+            select cell n_$name
+            move to [um $wanted] [um $nmos_bottom]
+            select clear
+            lassign [bbox n_$name] x1 y1 x2 y2
+        }
+    }
     set pins(n_$name) [list G $gate D $drain S $source]
     set nmos_top [expr {max($nmos_top, $y2)}]
     set x [expr {$x2 + $gap_n}]
@@ -150,22 +174,19 @@ set base(nmos_drain) [expr {$nmos_top + 0.8}]
 set base(pmos_drain) [expr {[track_y nmos_drain [llength $channel(nmos_drain)]] + 0.2}]
 set pmos_bottom_limit [expr {[track_y pmos_drain [llength $channel(pmos_drain)]] + 0.4}]
 
-# pmos row, top-aligned, gates at the top
 set tallest 0.0
 foreach {name w l gate drain source} $pmos_row {
-    set tallest [expr {max($tallest, $w + 1.24)}]
+    set tallest [expr {max($tallest, [lindex [bbox p_$name] 3] - [lindex [bbox p_$name] 1])}]
 }
 set pmos_top [expr {$pmos_bottom_limit + $tallest}]
-set x 0.0
 set pmos_bottom $pmos_top
 foreach {name w l gate drain source} $pmos_row {
-    lassign [place p_$name sg13_hv_pmos ul $x $pmos_top \
-        w $w l $l nf 1 topc 1 botc 0] x1 y1 x2 y2
-    set pins(p_$name) [list G $gate D $drain S $source]
-    set pmos_bottom [expr {min($pmos_bottom, $y1)}]
-    set x $x2
+    lassign [bbox p_$name] x1 y1 x2 y2
+    select cell p_$name
+    move to [um $x1] [um [expr {$pmos_top - ($y2 - $y1)}]]
+    select clear
+    set pmos_bottom [expr {min($pmos_bottom, $pmos_top - ($y2 - $y1))}]
 }
-set pmos_right $x
 
 set base(pmos_gate) [expr {$pmos_top + 0.8}]
 set ntap_low  [expr {[track_y pmos_gate [llength $channel(pmos_gate)]] + 0.4}]
@@ -190,7 +211,7 @@ proc add_point {channel_name net x} {
 }
 
 proc stub {channel_name net x y} {
-    global channel
+    global channel stubs
     set index [lsearch -exact $channel($channel_name) $net]
     if {$index < 0} {
         error "net $net has no track in channel $channel_name"
@@ -203,6 +224,7 @@ proc stub {channel_name net x y} {
     }
     cut via2 $x $track
     add_point $channel_name $net $x
+    lappend stubs($channel_name,$net) $x
 }
 
 foreach {name w l gate drain source} $pmos_row {
@@ -211,7 +233,7 @@ foreach {name w l gate drain source} $pmos_row {
         stub [expr {$pin eq "G" ? "pmos_gate" : "pmos_drain"}] $value $x $y
     }
 }
-foreach {name w l gate drain source} $nmos_row {
+foreach {name w l gate drain source under} $nmos_row {
     dict for {pin value} $pins(n_$name) {
         lassign [terminal n_$name $pin] x y
         stub [expr {$pin eq "G" ? "nmos_gate" : "nmos_drain"}] $value $x $y
@@ -235,40 +257,74 @@ rect metal1 [expr {$diode_cx - 0.3}] [expr {$tap_low + 0.1}] \
 # -----------------------------------------------------------------------------
 # Links between channels
 # -----------------------------------------------------------------------------
-# A net with tracks in more than one channel gets a vertical Metal4 link to
-# the right of the rows. The supplies also reach their tap strips there.
-set link_x [expr {$right + 1.0}]
-set links {}
-foreach net {vss vdd strobe strobeb inn inp tail dinp dinn latp latn
-             setb rstb q qb setn rstn dec dummy} {
+# A net with tracks in more than one channel gets a vertical Metal4 link
+# near the middle of its terminals, moved aside by whole pitches until it
+# clears every other link and every via2 of its own tracks. The supplies
+# also reach their tap strips, and inn its TopMetal1 pad above the n-tap.
+set pad_y [expr {$ntap_high + 2.0}]
+set placed {}
+
+proc clear_of {x low high net} {
+    global placed pitch stubs channel
+    foreach {other other_low other_high} $placed {
+        if {abs($x - $other) < $pitch - 0.01 && $low < $other_high + 0.5 \
+                && $high > $other_low - 0.5} {
+            return 0
+        }
+    }
+    foreach name [array names channel] {
+        if {![info exists stubs($name,$net)]} {
+            continue
+        }
+        foreach stub_x $stubs($name,$net) {
+            if {abs($x - $stub_x) < 0.45} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+foreach net {vss vdd inn strobe strobeb dinp dinn latp latn setb rstb q qb
+             dec dummy} {
     set ys {}
+    set xs {}
     foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
         set index [lsearch -exact $channel($name) $net]
         if {$index >= 0 && [info exists extent($name,$net)]} {
             lappend ys [track_y $name $index]
+            lappend xs {*}$extent($name,$net)
         }
     }
-    if {$net eq "vss"} {
-        lappend ys [expr {($tap_low + $tap_high) / 2}]
+    switch $net {
+        vss {lappend ys [expr {($tap_low + $tap_high) / 2}]}
+        vdd {lappend ys [expr {($ntap_low + $ntap_high) / 2}]}
+        inn {lappend ys $pad_y}
     }
-    if {$net eq "vdd"} {
-        lappend ys [expr {($ntap_low + $ntap_high) / 2}]
-    }
-    if {[llength $ys] < 2 && $net ne "inn"} {
-        continue
-    }
-    set column($net) $link_x
     set ys [lsort -real $ys]
-    rect metal4 [expr {$link_x - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
-        [expr {$link_x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    set xs [lsort -real $xs]
+    set low  [expr {[lindex $ys 0] - 0.15}]
+    set high [expr {[lindex $ys end] + 0.15}]
+    set start [expr {round(([lindex $xs 0] + [lindex $xs end]) / 0.1) * 0.05}]
+    for {set step 0} {$step < 200} {incr step} {
+        set x [expr {$start + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * $pitch}]
+        if {[clear_of $x $low $high $net]} {
+            break
+        }
+    }
+    if {$step == 200} {
+        error "no room for the link of $net"
+    }
+    set column($net) $x
+    lappend placed $x $low $high
+    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
         set index [lsearch -exact $channel($name) $net]
         if {$index >= 0 && [info exists extent($name,$net)]} {
-            cut via3 $link_x [track_y $name $index]
-            add_point $name $net $link_x
+            cut via3 $x [track_y $name $index]
+            add_point $name $net $x
         }
     }
-    set link_x [expr {$link_x + $pitch}]
 }
 
 foreach key [array names extent] {
@@ -282,7 +338,7 @@ foreach key [array names extent] {
 # -----------------------------------------------------------------------------
 # Taps and well
 # -----------------------------------------------------------------------------
-set tap_right [expr {$link_x + 0.4}]
+set tap_right [expr {$right + 0.8}]
 rect hvpsd   -0.8 $tap_low $tap_right $tap_high
 rect metal1  -0.6 [expr {$tap_low + 0.1}] [expr {$tap_right - 0.2}] [expr {$tap_high - 0.1}]
 rect hvpsc   -0.55 [expr {$tap_low + 0.15}] [expr {$tap_right - 0.25}] [expr {$tap_high - 0.15}]
@@ -292,8 +348,7 @@ rect hvnsd   -0.8 $ntap_low [expr {$pmos_right}] $ntap_high
 rect metal1  -0.6 [expr {$ntap_low + 0.1}] [expr {$pmos_right - 0.2}] [expr {$ntap_high - 0.1}]
 rect hvnsc   -0.55 [expr {$ntap_low + 0.15}] [expr {$pmos_right - 0.25}] [expr {$ntap_high - 0.15}]
 
-# Supply links end in a via stack on their tap strip. The vdd link stays
-# outside the well, so its stack sits on a Metal1 leg of the n-tap strip.
+# supply links end in a via stack on their tap strip
 proc stack {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     cut via1 $x $y
@@ -304,8 +359,6 @@ proc stack {x y} {
 }
 stack $column(vss) [expr {($tap_low + $tap_high) / 2}]
 set ntap_mid [expr {($ntap_low + $ntap_high) / 2}]
-rect metal1 [expr {$pmos_right - 0.4}] [expr {$ntap_low + 0.1}] \
-    [expr {$column(vdd) + 0.2}] [expr {$ntap_high - 0.1}]
 stack $column(vdd) $ntap_mid
 
 # -----------------------------------------------------------------------------
@@ -313,7 +366,7 @@ stack $column(vdd) $ntap_mid
 # -----------------------------------------------------------------------------
 # Four 25 um units in a square, top plates joined on TopMetal1 and bottom
 # plates on Metal5. inn reaches the top plates from the top of its link.
-set mim_x  [expr {$link_x + 3.0}]
+set mim_x  [expr {$right + 3.0}]
 set mim_y  0.0
 set unit   26.2
 set space  3.0
@@ -345,13 +398,8 @@ cut via4 $column(vss) [expr {$vss_y + 1.0}]
 rect metal5 [expr {$column(vss) - 0.4}] [expr {$vss_y + 0.4}] \
     [expr {$mim_x + 0.5}] [expr {$vss_y + 1.6}]
 
-# top plates to inn through a TopVia1 pad above the n-tap strip, where no
-# other link runs
-set inn_low [track_y nmos_drain [lsearch -exact $channel(nmos_drain) inn]]
+# top plates to inn through a TopVia1 pad above the n-tap strip
 set pad_x   $column(inn)
-set pad_y   [expr {$ntap_high + 2.0}]
-rect metal4 [expr {$pad_x - 0.15}] [expr {$inn_low - 0.15}] \
-    [expr {$pad_x + 0.15}] [expr {$pad_y + 0.15}]
 cut via4 $pad_x $pad_y
 rect metal5 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] \
     [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
