@@ -64,6 +64,12 @@ let reset2   = t2 - 1u
 let first    = t0 + 0.75*per
 let last     = t0 + 2.75*per
 
+* A failed measure keeps the value it had, so each delay starts from -1.
+let t_dec_touched   = -1
+let t_dec_untouched = -1
+let t_raw_touched   = -1
+let t_raw_untouched = -1
+
 * delays from strobe to dec and raw
 meas tran t_dec_touched   trig v(strobe) val=$&half rise=1 td=$&t1 targ v(dec) val=$&half     rise=1 td=$&t1
 meas tran t_dec_untouched trig v(strobe) val=$&half rise=1 td=$&t2 targ v(dec) val=$&half     fall=1 td=$&t2
@@ -91,6 +97,19 @@ meas tran i_vddd avg i(Vvddd) from=$&first to=$&last
 * idle current after regeneration and in reset
 meas tran i_eval  avg i(Vvdd) from=$&eval1  to=$&eval2
 meas tran i_reset avg i(Vvdd) from=$&reset1 to=$&reset2
+
+if t_dec_touched le 0 or t_dec_untouched le 0 or t_raw_touched le 0 or t_raw_untouched le 0
+  echo "Error: dec or raw did not resolve after a judged strobe"
+  quit 1
+end
+if dec_touched_v lt 0.9*vdd or dec_untouched_v gt 0.1*vdd
+  echo "Error: dec holds the wrong level after a decision"
+  quit 1
+end
+if raw_touched_v lt 0.9*vddd or raw_untouched_v gt 0.1*vddd
+  echo "Error: raw holds the wrong level after a decision"
+  quit 1
+end
 
 let kick = abs(inn_max1 - inn_rest1)
 if abs(inn_min1 - inn_rest1) gt kick

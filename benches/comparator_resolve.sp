@@ -45,11 +45,12 @@ let start2 = 2*period + 20n
 let hold1  = 2*period
 let hold2  = 3*period - 1n
 
-* A failed measure keeps the value it had, so each starts from -1.
+* A failed measure keeps the value it had, so each starts from a value that
+* the checks below refuse.
 let t_rise     = -1
 let t_fall     = -1
-let dec_high_v = -1
-let dec_low_v  = -1
+let dec_high_v = 0
+let dec_low_v  = vdd
 meas tran t_rise     trig v(strobe) val=$&half rise=1 td=$&start1 targ v(dec) val=$&half rise=1 td=$&start1
 meas tran t_fall     trig v(strobe) val=$&half rise=1 td=$&start2 targ v(dec) val=$&half fall=1 td=$&start2
 meas tran dec_high_v find v(dec) at=$&hold1
@@ -59,7 +60,7 @@ if t_rise le 0 or t_fall le 0
   echo "Error: dec did not resolve after a judged strobe"
   quit 1
 end
-if dec_high_v lt 0.9*vdd or dec_low_v gt 0.1*vdd or dec_low_v lt 0
+if dec_high_v lt 0.9*vdd or dec_low_v gt 0.1*vdd
   echo "Error: dec holds the wrong level after a decision"
   quit 1
 end
