@@ -7,7 +7,6 @@ file mkdir [file join $root build layout]
 
 box values 0 0 0 0
 load cotap_comparator
-snap internal
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -377,7 +376,6 @@ foreach {column_index row_index} {0 0 1 0 0 1 1 1} {
         [expr {$mim_x + $column_index * ($unit + $space)}] \
         [expr {$mim_y + $row_index * ($unit + $space)}] w 25 l 25
 }
-set mim_span [expr {2 * $unit + $space}]
 set centre_low  [expr {$unit / 2}]
 set centre_high [expr {$unit * 1.5 + $space}]
 
