@@ -16,6 +16,12 @@ Xpullb     nodeb      inb        vss        vss  sg13_hv_nmos w=2u   l=0.45u
 Xloada     nodea      nodeb      vdd        vdd  sg13_hv_pmos w=0.3u l=2u
 Xloadb     nodeb      nodea      vdd        vdd  sg13_hv_pmos w=0.3u l=2u
 
+* With vddd absent both pull-downs are off and the loads alone leave nodea
+* and nodeb floating high, which held the outputs near mid-rail. The keeper
+* pulls nodea down while nodeb is high, so the shifter then settles with out
+* high and draws no current. It is off whenever inb pulls nodeb down.
+Xkeep      nodea      nodeb      vss        vss  sg13_hv_nmos w=0.3u l=2u
+
 * output inverters
 Xoutp      out        nodea      vdd        vdd  sg13_hv_pmos w=1.2u l=0.4u
 Xoutn      out        nodea      vss        vss  sg13_hv_nmos w=0.6u l=0.45u

@@ -1,0 +1,75 @@
+COTAP whole circuit with vdd up and the logic supply off
+* =============================================================================
+* vddd_off.sp : vdd current and levels with vddd at 0 V
+* =============================================================================
+
+.include spice/cotap.spice
+
+.param ramp   = 2u
+.param settle = 20u
+.param stop   = 40u
+.csparam vdd    = {vdd}
+.csparam settle = {settle}
+.csparam stop   = {stop}
+
+* -----------------------------------------------------------------------------
+* Supplies, references and dead logic pins
+* -----------------------------------------------------------------------------
+* vdd powers up while vddd stays at 0 V, so the pins that the logic domain
+* drives sit at 0 V too. vr and vth are present. A supply held at vdd from
+* the operating point left the comparator's output latch balanced at
+* fast_hot, which no power-up does.
+Vvdd   vdd     0 pwl(0 0 {ramp} {vdd})
+Vvddd  vddd    0 0
+Vvr    vr_src  0 1.5
+Rvr    vr_src  vr 1k
+Vvth   vth_src 0 1.25
+Rvth   vth_src vth 1k
+Rclk   clk     0 100
+Rrange range_a 0 100
+Rrst   rst_n   0 100
+
+Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
+
+* electrode on the kit's pad cell, untouched
+.global sub!
+Vsub     sub!    0 0
+Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
+Rpanel   bondpad panel 1k
+Cpanel   panel   0 2.5p
+
+* -----------------------------------------------------------------------------
+* Run and figures
+* -----------------------------------------------------------------------------
+.save i(vvdd) v(xdut.clk_hv) v(xdut.rng_hv) v(xdut.p1) v(xdut.p1b) v(xdut.p1d)
++     v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.strobe) v(xdut.rnga)
++     v(xdut.rngab) v(xdut.dec)
+.tran 100n {stop}
+
+.control
+* the kit's antenna diode, as in the top benches
+altermod darea  tt = 0
+altermod dperim tt = 0
+run
+
+meas tran idle_current avg i(vvdd) from=$&settle to=$&stop
+let idle_vdd_ua = -idle_current*1e6
+
+* A net counts as undefined when it ends between 10% and 90% of vdd.
+let low  = 0.1*vdd
+let high = 0.9*vdd
+let last = length(time) - 1
+let undefined_nets = 0
+foreach net clk_hv rng_hv p1 p1b p1d p1db p2 p2b strobe rnga rngab dec
+  let level = v(xdut.$net)[last]
+  if (level gt low) and (level lt high)
+    echo "undefined: $net at $&level V"
+    let undefined_nets = undefined_nets + 1
+  end
+end
+
+echo "idle_vdd_ua = $&idle_vdd_ua"
+echo "undefined_nets = $&undefined_nets"
+.endc
+
+.end
