@@ -71,13 +71,13 @@ meas tran p1_r   when v(p1)=$&vhalf     rise=1 td=$&trise
 meas tran p1b_f  when v(p1b)=$&vhalf    fall=1 td=$&trise
 meas tran p1d_r  when v(p1d)=$&vhalf    rise=1 td=$&trise
 meas tran p1db_f when v(p1db)=$&vhalf   fall=1 td=$&trise
+meas tran st_f   when v(strobe)=$&vhalf fall=1 td=$&trise
 meas tran p1_f   when v(p1)=$&vhalf     fall=1 td=$&tfall
 meas tran p1b_r  when v(p1b)=$&vhalf    rise=1 td=$&tfall
 meas tran p1d_f  when v(p1d)=$&vhalf    fall=1 td=$&tfall
 meas tran p1db_r when v(p1db)=$&vhalf   rise=1 td=$&tfall
 meas tran p2_r   when v(p2)=$&vhalf     rise=1 td=$&tfall
 meas tran p2b_f  when v(p2b)=$&vhalf    fall=1 td=$&tfall
-meas tran st_f   when v(strobe)=$&vhalf fall=1 td=$&tfall
 
 * A switch pair is dead from the later of its outgoing gates (nmos or pmos)
 * to the earlier of its incoming ones.
@@ -92,7 +92,7 @@ let strobe_to_p2_ns = (p2_first - st_r)*1e9
 let dead_rise_ns    = (p1_on - p2_last)*1e9
 let dead_fall_ns    = (p2_on - max(p1_last, p1d_last))*1e9
 let dead_max_ns     = max(p1d_on - p2_last, p2_on - p1_last)*1e9
-let strobe_fall_ns  = (st_f - p2_r)*1e9
+let strobe_fall_ns  = (st_f - p1_on)*1e9
 
 * range latch
 let t_first  = 0.4*tclk
@@ -135,7 +135,7 @@ echo "strobe_to_p2_ns = $&strobe_to_p2_ns"
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"
 echo "dead_max_ns = $&dead_max_ns"
-echo "strobe_fall_after_p2_ns = $&strobe_fall_ns"
+echo "strobe_fall_after_p1_ns = $&strobe_fall_ns"
 echo "rnga_follows = $&rnga_follows"
 echo "rnga_holds = $&rnga_holds"
 echo "clockgen_uw = $&clockgen_uw"

@@ -101,12 +101,13 @@ Xp2bn      p2b        phase2     vss        vss  sg13_hv_nmos w=0.6u l=0.45u
 * ----------------------------------------------------------------------------
 * Strobe
 * ----------------------------------------------------------------------------
-* Set by the rising clk edge and cleared by the delayed copy of p2, so the
-* comparator resets well inside the share phase.
-Xstrobepa  strobe     clkb       vdd        vdd  sg13_hv_pmos w=0.6u l=0.4u
-Xstrobepb  strobe     p2late     vdd        vdd  sg13_hv_pmos w=0.6u l=0.4u
-Xstrobena  strobe     clkb       strobemid  vss  sg13_hv_nmos w=0.6u l=0.45u
-Xstrobenb  strobemid  p2late     vss        vss  sg13_hv_nmos w=0.6u l=0.45u
+* NOR of clkb and the delayed p1d. The rising clk edge sets it, and it falls
+* about 10 ns after p1d rises, so the comparator resets inside the
+* precharge while S1 holds top and its reset charge stays out of the sample.
+Xstrobepa  strobemid  clkb       vdd        vdd  sg13_hv_pmos w=1.2u l=0.4u
+Xstrobepb  strobe     p1dlate    strobemid  vdd  sg13_hv_pmos w=1.2u l=0.4u
+Xstrobena  strobe     clkb       vss        vss  sg13_hv_nmos w=0.3u l=0.45u
+Xstrobenb  strobe     p1dlate    vss        vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ----------------------------------------------------------------------------
 * Range latch
