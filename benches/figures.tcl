@@ -13,7 +13,9 @@ namespace eval figures {
     variable read_early  100e-9
 
     # judged decisions and the electrode state behind each one
-    variable judged {1 0  3 1  4 1  5 1  6 1  8 0  9 0  10 0  11 0  12 0}
+    # The first decision after each step (2 and 8) and the last one before it
+    # (1 and 7) are among them.
+    variable judged {1 0  2 1  3 1  4 1  6 1  7 1  8 0  9 0  11 0  12 0}
 }
 
 # -----------------------------------------------------------------------------

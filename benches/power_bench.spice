@@ -12,7 +12,7 @@ Vrst   rst_src   0 {vddd}
 Rrst   rst_src   rst_n 100
 
 * touched electrode throughout
-Rpanel pad   panel 1k
+Rpanel bondpad panel 1k
 Cpanel panel 0 {2*cbase}
 
 * -----------------------------------------------------------------------------
@@ -24,6 +24,16 @@ Cpanel panel 0 {2*cbase}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The kit's antenna diode model gives a soft breakdown whose knee ngspice
+* puts past the forward branch, so its current steps by about 37 pA at
+* 3 n Vt of reverse bias, and its transit time turns that into a step of
+* stored charge. The pad cell's diodes cross it twice a period and the run
+* stops with 'timestep too small'. The transit time is dropped because it
+* only matters in forward conduction, which the kit leaves unmodelled and
+* which these diodes never see here. Their reverse current is unchanged.
+altermod darea  tt = 0
+altermod dperim tt = 0
 run
 let vdd   = v(vdd)
 let ivdd  = i(vvdd)

@@ -21,5 +21,11 @@ Rclk   clk_src clk 100
 
 Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
 
+* The electrode pin sits on the kit's analog pad cell. The IP takes the pad
+* from the cell's core side, and the panel joins at the bond pad.
+.global sub!
+Vsub     sub!  0 0
+Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
+
 * raw drives one standard-cell input, as the debounce will
 Xraw_load raw_b raw vddd 0 sg13g2_inv_1

@@ -1,4 +1,4 @@
-COTAP whole circuit in range B, touched from 1.25T to 6.75T
+COTAP whole circuit in range B, touched from 1.25T to 7.25T
 * =============================================================================
 * top_b.sp : whole circuit in range B
 * =============================================================================

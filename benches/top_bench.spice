@@ -21,15 +21,15 @@ Rrst   rst_src   rst_n 100
 * -----------------------------------------------------------------------------
 * Panel and finger
 * -----------------------------------------------------------------------------
-* The finger joins from 1.25T (mid precharge) to 6.75T (mid share) and is
-* discharged while away.
-Rpanel  pad    panel 1k
+* The finger joins at 1.25T and leaves at 7.25T, both in mid precharge, and
+* is discharged while away.
+Rpanel  bondpad panel 1k
 Cbase   panel  0 {cbase}
 Cfinger finger 0 {cbase}
 Sjoin   panel  finger join  0 finger_switch
 Sdrain  finger 0      drain 0 finger_switch
-Vjoin   join   0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} 1 {6.75*period} 1 {6.75*period+edge} 0)
-Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {6.75*period} 0 {6.75*period+edge} 1)
+Vjoin   join   0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} 1 {7.25*period} 1 {7.25*period+edge} 0)
+Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7.25*period+edge} 1)
 .model finger_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * -----------------------------------------------------------------------------
@@ -41,6 +41,16 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {6.75*period} 0 {6
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The kit's antenna diode model gives a soft breakdown whose knee ngspice
+* puts past the forward branch, so its current steps by about 37 pA at
+* 3 n Vt of reverse bias, and its transit time turns that into a step of
+* stored charge. The pad cell's diodes cross it twice a period and the run
+* stops with 'timestep too small'. The transit time is dropped because it
+* only matters in forward conduction, which the kit leaves unmodelled and
+* which these diodes never see here. Their reverse current is unchanged.
+altermod darea  tt = 0
+altermod dperim tt = 0
 run
 let raw  = v(raw)
 let vddd = v(vddd)

@@ -13,7 +13,7 @@ Xclockgen clk_hv rng_hv p1 p1b p1d p1db p2 p2b strobe rnga rngab vdd vss cotap_c
 
 * converter
 Xpump top bot sec pad vr p1 p1b p1d p1db p2 p2b p2 p2b rnga rngab vdd vss cotap_pump
-Xbank top bot sec cotap_capbank
+Xbank top bot sec vss cotap_capbank
 
 * decision
 Xcomparator top vth strobe dec vdd vss cotap_comparator
@@ -22,34 +22,41 @@ Xleveldown  dec raw vddd vss cotap_leveldown
 * The debounce is not in the netlist yet, so rst_n and touch stay open here.
 
 * -----------------------------------------------------------------------------
-* Wire loads of cotap_pump and cotap_capbank
+* Wire loads of cotap_pump
 * -----------------------------------------------------------------------------
-* The bank's bottom plate over substrate is counted on bot, which the
-* switches drive; top carries only the routing to the pump and comparator.
-Xwire_top  top vss cparasitic c=40f
-Xwire_bot  bot vss cparasitic c=60f
-Xwire_sec  sec vss cparasitic c=30f
-Xwire_pad  pad vss cparasitic c=10f
-Xwire_vr   vr  vss cparasitic c=20f
+* Its own wiring, deleted once the pump is drawn. The bank's plates and
+* straps come with its extraction.
+Xwire_pump_top  top  vss cparasitic c=20f
+Xwire_pump_bot  bot  vss cparasitic c=20f
+Xwire_pump_sec  sec  vss cparasitic c=10f
 
 * -----------------------------------------------------------------------------
-* Wire loads of cotap_clockgen
+* Wire loads of cotap_clockgen and the level shifters
 * -----------------------------------------------------------------------------
-Xwire_p1    p1    vss cparasitic c=15f
-Xwire_p1b   p1b   vss cparasitic c=15f
-Xwire_p1d   p1d   vss cparasitic c=15f
-Xwire_p1db  p1db  vss cparasitic c=15f
-Xwire_p2    p2    vss cparasitic c=15f
-Xwire_p2b   p2b   vss cparasitic c=15f
-Xwire_rnga  rnga  vss cparasitic c=10f
-Xwire_rngab rngab vss cparasitic c=10f
+Xwire_p1    p1     vss cparasitic c=15f
+Xwire_p1b   p1b    vss cparasitic c=15f
+Xwire_p1d   p1d    vss cparasitic c=15f
+Xwire_p1db  p1db   vss cparasitic c=15f
+Xwire_p2    p2     vss cparasitic c=15f
+Xwire_p2b   p2b    vss cparasitic c=15f
+Xwire_rnga  rnga   vss cparasitic c=10f
+Xwire_rngab rngab  vss cparasitic c=10f
 Xwire_strb  strobe vss cparasitic c=10f
-
-* -----------------------------------------------------------------------------
-* Wire loads of cotap_levelup, cotap_comparator and cotap_leveldown
-* -----------------------------------------------------------------------------
 Xwire_clk   clk_hv vss cparasitic c=5f
 Xwire_rng   rng_hv vss cparasitic c=5f
+
+* -----------------------------------------------------------------------------
+* Routing between blocks
+* -----------------------------------------------------------------------------
+* No drawn block holds these wires, so they stay when the blocks are drawn.
+* top runs from the pump over the bank to the comparator, pad and vr from the
+* pins to the pump, bot and sec between the pump and the bank.
+Xwire_top   top    vss cparasitic c=20f
+Xwire_bot   bot    vss cparasitic c=10f
+Xwire_sec   sec    vss cparasitic c=10f
+Xwire_pad   pad    vss cparasitic c=10f
+Xwire_vr    vr     vss cparasitic c=20f
+Xwire_vth   vth    vss cparasitic c=10f
 Xwire_dec   dec    vss cparasitic c=5f
 Xwire_raw   raw    vss cparasitic c=5f
 

@@ -53,16 +53,24 @@ test top-ideal-ratio {the ideal Vx follows C and Cp, not their sum alone} -body 
     list $status [regexp -line {^vx_untouched_error_pct = 47.0000$} $output]
 } -result {0 1}
 
-test top-late-decision {a decision still mid-swing when read counts as wrong} -body {
-    # raw crosses 0.6 V at the read point of k = 3 (3.25T = 99.18 us)
+test top-late-decision {a first decision still mid-swing when read counts as wrong} -body {
+    # raw crosses 0.6 V at the read point of k = 2 (2.25T = 68.66 us)
     set period [expr {1.0 / 32768}]
-    set t3 [expr {3.25 * $period}]
-    set rows [list {0 0 1.2 1.5} [list [expr {$t3 - 1e-6}] 0 1.2 1.5] \
-        [list [expr {$t3 + 1e-6}] 1.2 1.2 1.0] {213.6e-6 1.2 1.2 1.0} \
-        {213.8e-6 0 1.2 1.5} {380e-6 0 1.2 1.5}]
+    set t2 [expr {2.25 * $period}]
+    set rows [list {0 0 1.2 1.5} [list [expr {$t2 - 1e-6}] 0 1.2 1.5] \
+        [list [expr {$t2 + 1e-6}] 1.2 1.2 1.0] {244.0e-6 1.2 1.2 1.0} \
+        {244.2e-6 0 1.2 1.5} {380e-6 0 1.2 1.5}]
     set result [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12]
-    list [dict get $result decision_03] [dict get $result raw_right]
+    list [dict get $result decision_02] [dict get $result raw_right]
 } -result {x 9}
+
+test top-early-release {a release seen one period early fails the last touched decision} -body {
+    # raw falls at 7T, so the decision at 7T (read at 7.25T) reads untouched
+    set rows {{0 0 1.2 1.5} {61.0e-6 0 1.2 1.5} {61.2e-6 1.2 1.2 1.0} {213.6e-6 1.2 1.2 1.0}
+        {213.8e-6 0 1.2 1.5} {380e-6 0 1.2 1.5}}
+    set result [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12]
+    list [dict get $result decision_07] [dict get $result raw_right]
+} -result {0 9}
 
 test top-minimum-early {the lowest top voltage is found early in the run} -body {
     set rows {{0 0 1.2 -0.20} {1e-6 0 1.2 1.5} {200e-6 0 1.2 -0.05} {380e-6 0 1.2 1.5}}
