@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 
-.PHONY: sim layout test
+.PHONY: sim layout sweep test
 
 # whole circuit and power at the typical corner
 sim:
@@ -21,6 +21,26 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# Vx against the electrode, 0.5 C to 3 C, at every corner
+CORNERS  := tt slow_cold fast_hot
+SWEEP_A  := 5p,7.5p,10p,12.5p,15p,20p,25p,30p
+SWEEP_B  := 1.25p,1.875p,2.5p,3.125p,3.75p,5p,6.25p,7.5p
+BANK_A   := 10p
+BANK_B   := 2.5p
+
+sweep:
+	@mkdir -p build/sweep
+	@for corner in $(CORNERS); do \
+	    for range in a b; do \
+	        case $$range in a) points=$(SWEEP_A); bank=$(BANK_A);; b) points=$(SWEEP_B); bank=$(BANK_B);; esac; \
+	        signoff sim benches/sweep.toml sweep_$$range --corner $$corner --at cp=$$points \
+	            > build/sweep/$${corner}_$$range.log 2>&1 || exit 1; \
+	        printf '%-10s %s ' $$corner $$range; \
+	        tclsh benches/sweep.tcl build/signoff/sweep.sim.sweep_$$range/spec/sweep_$$range \
+	            $$bank build/sweep/$${corner}_$$range.dat || exit 1; \
+	    done; \
+	done
 
 # what CI runs, after the list of open items
 test: layout

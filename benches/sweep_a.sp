@@ -1,0 +1,8 @@
+COTAP electrode sweep in range A
+* =============================================================================
+* sweep_a.sp : one electrode value in range A
+* =============================================================================
+
+.param range = 1
+.include benches/sweep_bench.spice
+.end
