@@ -44,6 +44,11 @@ Xload  rawb   raw    vddd   0    sg13g2_inv_1
 .tran 100n {t0+2.75*per}
 
 .control
+* the kit's antenna diode, as in the top benches
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 run
 
 * decision 1 is touched, decision 2 untouched

@@ -37,6 +37,11 @@ Xload  rawb   raw    vddd   0    sg13g2_inv_1
 .tran 1n 900n
 
 .control
+* the kit's antenna diode, as in the top benches
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 run
 
 let half   = vdd/2

@@ -63,6 +63,11 @@ repeat 13
 
   alterparam vin = $vin
   reset
+  * the kit's antenna diode, as in the top benches
+  altermod darea  tt = 0
+  altermod darea  rs = 0
+  altermod dperim tt = 0
+  altermod dperim rs = 0
   tran 1n 600n
   let finished = time[length(time) - 1] gt 599e-9
   let touched  = v(dec)[length(v(dec)) - 1] gt $half

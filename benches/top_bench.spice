@@ -42,15 +42,16 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7
 set wr_singlescale
 set wr_vecnames
 
-* The kit's antenna diode model gives a soft breakdown whose knee ngspice
-* puts past the forward branch, so its current steps by about 37 pA at
-* 3 n Vt of reverse bias, and its transit time turns that into a step of
-* stored charge. The pad cell's diodes cross it twice a period and the run
-* stops with 'timestep too small'. The transit time is dropped because it
-* only matters in forward conduction, which the kit leaves unmodelled and
-* which these diodes never see here. Their reverse current is unchanged.
+* The kit's antenna diode stops runs with 'timestep too small'. Its soft
+* breakdown puts a 37 pA step into the reverse current at 3 n Vt, which the
+* transit time turns into a step of stored charge, and its series resistance
+* leaves a nearly bare inner node. Both only act in forward conduction, which
+* the kit leaves unmodelled and these diodes never see, so both are dropped.
+* The reverse current and the junction capacitance stay as the kit has them.
 altermod darea  tt = 0
+altermod darea  rs = 0
 altermod dperim tt = 0
+altermod dperim rs = 0
 run
 let raw  = v(raw)
 let vddd = v(vddd)

@@ -49,7 +49,9 @@ Cpanel   panel   0 2.5p
 .control
 * the kit's antenna diode, as in the top benches
 altermod darea  tt = 0
+altermod darea  rs = 0
 altermod dperim tt = 0
+altermod dperim rs = 0
 run
 
 meas tran idle_current avg i(vvdd) from=$&settle to=$&stop
