@@ -9,7 +9,9 @@ The plan of COTAP was reviewed before design work against the specification
 alone. Concrete cases were worked through it by hand, and only faults that
 could be shown were kept. A second reading of the plan later added two cases
 on the transistor benches (R-1 and R-2). No circuit was simulated in either
-review. The plan carries every fix below.
+review. A review of the first whole circuit then read every netlist, plotted
+its waveforms and made runs outside the sign-off benches (L-1 to L-7). The
+design carries every fix below.
 
 2 Findings
 ==========
@@ -48,8 +50,8 @@ that covers it. A run that comes with a part not built yet is named as such.
      - A finger that leaves at 8.75T clears the flag only after the run ends,
        so the debounced flag is never shown clearing on transistors.
      - serious
-     - Touch window from 1.25T to 6.75T. Judged decisions k = 1, 3 to 6 and
-       8 to 12.
+     - Touch window from 1.25T to 7.25T (L-2). Touch then rises at the 5.5T
+       sample and falls at the 11.5T sample, inside the 12.3T run.
      - The window is in top_a and top_b. The flag itself is judged once the
        debounce netlist is in the whole-circuit run (R-2), not built yet.
    * - DR-4
@@ -107,3 +109,52 @@ that covers it. A run that comes with a part not built yet is named as such.
        after the samples at 5.5T and 11.5T, with binding rows at every corner.
      - Not built yet. The debounce netlist is not in the whole-circuit run,
        so touch_right stands in the pending list.
+   * - L-1
+     - Whole-circuit runs stopped with 'timestep too small' at a p2 edge, and
+       with the kit's pad cell on pad every run stopped.
+     - serious
+     - Cause found in the kit's antenna diode model (design notes 1.10). The
+       benches drop its transit time and series resistance, which act only
+       in forward conduction. gmin is back at its default.
+     - make sweep, eight electrode values in each range at every corner,
+       which finished in every one of its 48 runs.
+   * - L-2
+     - The decision at 2T, the only one within a period of the touch, was not
+       judged, and the release fell in a share phase.
+     - serious
+     - Release at 7.25T. Judged decisions k = 1 to 4, 6 to 9, 11 and 12.
+     - raw_decision_a, raw_decision_b and function_typical at every corner.
+   * - L-3
+     - With vdd up and vddd at 0 V the level shifters sat near mid-rail and
+       vdd drew tens of microamperes.
+     - serious
+     - A keeper in each shifter pulls nodea down while nodeb is high, so the
+       IP idles in precharge.
+     - vddd_off bench, rows vddd_off_current (at most 1 uA) and
+       vddd_off_levels at every corner.
+   * - L-4
+     - The pad cell's 0.2 to 0.27 pF took untouched_error_b at fast_hot to
+       about -10%.
+     - serious
+     - The kit's pad cell on pad in every whole-circuit and power bench, and
+       a 0.24 pF MIM beside the fixed section of the bank.
+     - untouched_error_b and separation_b at every corner, with the pad cell.
+   * - L-5
+     - The 3.8 pF vth MIM gave inn an antenna ratio near 300 against 200.
+     - serious at tape-out
+     - An antenna diode on inn inside cotap_comparator.
+     - The kit's antenna deck run once on each drawn block (design notes 4).
+   * - L-6
+     - The comparator reset 10 ns into the share phase and left about 30 to
+       43 fC on the shared node.
+     - minor
+     - The strobe falls about 25 ns after p1 closes S1, so the comparator
+       resets inside the precharge.
+     - Row strobe_in_precharge from the clock generator bench at every
+       corner, and the charge left on top in the pump block bench.
+   * - L-7
+     - The estimates for the routing between blocks would have been deleted
+       with the drawn blocks' own estimates.
+     - minor
+     - A group of its own for the routing between blocks in spice/cotap.spice.
+     - Read in spice/cotap.spice.
