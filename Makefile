@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 
-.PHONY: sim layout sweep test
+.PHONY: sim layout pictures sweep crossings test
 
 # whole circuit and power at the typical corner
 sim:
@@ -21,6 +21,15 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn blocks
+PICTURES := $(patsubst build/layout/%.gds,build/doc/%.png,$(LAYOUTS))
+
+pictures: $(PICTURES)
+
+build/doc/%.png: build/layout/%.gds layout/render.py
+	@mkdir -p build/doc
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # Vx against the electrode, 0.5 C to 3 C, at every corner
 CORNERS  := tt slow_cold fast_hot
@@ -39,6 +48,21 @@ sweep:
 	        printf '%-10s %s ' $$corner $$range; \
 	        tclsh benches/sweep.tcl build/signoff/sweep.sim.sweep_$$range/spec/sweep_$$range \
 	            $$bank build/sweep/$${corner}_$$range.dat || exit 1; \
+	    done; \
+	done
+
+# each block's shortest bench at the crossings of the ranges, once
+CROSSINGS := slow_cold fast_hot_low slow_bcs_low slow_bcs_high fast_wcs_low fast_wcs_high
+BLOCK_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block
+
+crossings: layout
+	@mkdir -p build/crossings
+	@for bench in $(BLOCK_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
+	            || { echo "$$bench $$corner failed"; exit 1; }; \
+	        grep -h "^$$bench $$corner:" build/crossings/$${bench}_$$corner.log; \
 	    done; \
 	done
 

@@ -36,12 +36,16 @@ and converged at every corner in both clock states, so every run carries it.
 -----------------------------
 
 The whole-circuit run stopped at an edge of p2 with 'timestep too small,
-trouble with node vr', at a different edge for each change of options. The
-vr node then held only the junctions of S1 and S3 behind the 1 kOhm of the
-source. The routing of vr is now estimated (20 fF, pump group) and every run
-sets gmin to 1e-11 S, with which top_a, top_b, power_a and power_b finish at
-all three corners. A maximum step of 10 ns also passed at tt, at a higher
-cost. The cause inside the models was not found.
+trouble with node vr', at a different edge for each change of options. A vr
+wire estimate and gmin of 1e-11 S were first added, without a cause. Once the
+pad cell was on pad every run stopped, and the cause was found in the kit's
+antenna diode model (1.10). The vr stop itself was not seen again. Without
+gmin and without the vr estimate, power_b ran to its end at ten electrode
+values from 1 pF to 16 pF at all three corners (30 runs, schematic blocks, no
+pad cell), the landed circuit ran top_b at tt and fast_hot with a 0.24 pF
+capacitor on pad, and the present circuit ran all 48 points of `make sweep`.
+gmin is back at its default. The 20 fF on vr stays as the estimate of the
+routing from the pin to the pump, for which it was sized.
 
 1.5 Clock generator bench run time
 ----------------------------------
@@ -84,7 +88,203 @@ bench first takes a decision at vth + 0.2 V, so the latch holds a defined
 state when the input under test is judged. Presetting the other state moves
 the result by at most 0.3 mV.
 
-2 Run times
+1.10 Antenna diode model stops the run
+--------------------------------------
+
+With the kit's pad cell (sg13g2_IOPadAnalog) on pad, power_b stopped at the
+first share phase with 'timestep too small' at tt. Removing parts of the pad
+cell one at a time pointed at the dantenna of its secondary protection, and a
+deck of five elements (a pulse through 1 kOhm into 1 pF with one dantenna)
+stops the same way. The dantenna area model has a soft breakdown (bv 11.64 V,
+ibv 0.35 uA, nbv 48.9) from which ngspice derives a breakdown knee below
+zero, so the breakdown branch starts right where the forward branch ends, at
+3 n Vt of reverse bias (78 mV at 27 C), and the current steps there from
+0.2 pA to 37 pA. The 0.7 us transit time turns the step into a step of stored
+charge, which no time step resolves. Its 219 kOhm um2 series resistance also
+leaves a nearly bare inner node, on which a sweep run at slow_cold later
+stopped at the comparator's own antenna diode, 1.25 V reverse biased.
+
+Every bench that holds the diode now sets tt and rs of the darea and dperim
+models to zero with altermod before the run. Both act only in forward
+conduction, which the kit states it does not model and which these diodes
+never see in operation, while the reverse current and the junction
+capacitance stay as the kit has them. The five-element deck and all 48 runs
+of `make sweep` finish with the change.
+
+1.11 Level shifters with the logic supply off
+---------------------------------------------
+
+With vdd up and vddd at 0 V, both pull-downs of each level shifter are off
+and the PMOS loads leave nodea and nodeb floating high. The output inverters
+then sat near mid-rail and drew 19 uA at tt. A long-channel keeper (0.3 um by
+2 um) now pulls nodea down while nodeb is high, so the shifter settles with
+out high. The IP then idles in precharge, with clk_hv high and range A
+selected. The keeper is off whenever inb pulls nodeb down, so it draws no
+current in operation. The vddd_off bench gives 0.1 nA at tt and at most
+6 nA at any corner or crossing.
+
+1.12 Output latch balanced at the operating point
+-------------------------------------------------
+
+The first vddd_off bench held vdd at its value from the operating point. At
+fast_hot the comparator's SR latch stayed at its balanced point, dec sat at
+3.1 V and vdd drew 383 uA, since no strobe comes while vddd is off. A real
+latch leaves that point at once, and a vdd ramp of 2 us from 0 V resolves it
+in the simulation too. The bench powers vdd up with that ramp.
+
+1.13 Comparator reset inside the share phase
+--------------------------------------------
+
+The strobe was cleared by the delayed p2, so the comparator reset about
+10 ns into the share phase and its input pair and tail put their charge on
+the node being shared. The strobe is now the NOR of clkb and the delayed
+p1d. It rises with clk as before and falls 20 to 34 ns after p1 closes S1 at
+every corner and crossing, so the reset charge goes to vr through S1.
+
+1.14 Pad cell on the electrode
+------------------------------
+
+The electrode pin hangs on the kit's analog pad cell, whose clamps and diodes
+add about 0.27 pF at 0 V and 0.2 pF near 1.4 V. The IP takes the pad from
+the cell's core side (padres) and the panel joins at the bond pad. A 0.24 pF
+MIM beside the fixed section of the bank compensates the charge that the pad
+cell and the switch junctions on pad take in the share phase, since
+Vx = 2 VR (C + Cc) / (C + Cc + Cp + Cpad) stays at VR untouched when Cc
+equals Cpad. Without the pad cell the compensation alone puts
+untouched_error_b at +9.2% at slow_cold, so the two go together.
+
+1.15 Magic writes the path into the cell name
+---------------------------------------------
+
+The first bank script saved the cell with a path, and Magic renamed the top
+cell to that path, so the GDS top cell no longer matched the schematic. Each
+layout script now writes only the GDS, from a cell named as the schematic.
+
+1.16 Antenna deck report path
+-----------------------------
+
+The kit's antenna deck reads a relative report path from the folder of the
+GDS, fails to write the report there and still exits with 0. It is run with
+an absolute report path, and the report is checked to exist.
+
+1.17 Long parallel wiring in the comparator
+-------------------------------------------
+
+In the first comparator floorplan every link sat at the right edge, so every
+track ran the width of the block. The extraction had 31 fF between latp and
+latn and 17 fF between dinp and dinn, with unequal couplings to setb and
+rstb, and the comparator resolved in 19 ns and called +50 mV touched. Each
+link now sits near the middle of its net's terminals, the nmos devices sit
+under their pmos partners and the two sides never share a track edge.
+latn to latp fell to 4.2 fF, the resolve time to 8.8 ns and the offset mean
+to 0.18 mV.
+
+1.18 N-well around the hv n-tap
+-------------------------------
+
+The hv n-tap inside ThickGateOx needs 0.62 um of n-well around it (NW.e1),
+and 0.6 um had been drawn. The margin is now 0.8 um.
+
+1.19 Edges of the behavioural comparator
+----------------------------------------
+
+The first behavioural comparator of the tests switched its output within one
+time step, so each measured delay was off by up to a time step (0.26 ns).
+Its edge is now rounded with a 1 ns RC, and the expected delays include the
+ln 2 ns that the RC adds.
+
+2 Accuracy budget
+=================
+
+The table below splits the untouched Vx error of range B, the worst range,
+with the pad cell in place. The figures come from the budget of the plan and
+from top_b on the extracted bank and comparator with the schematic pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Budget
+     - Basis
+   * - MIM density, cap corners wcs and bcs
+     - 5.3%
+     - Vx = 3 x 0.9/1.9 = 1.421 V at bcs
+   * - pad cell and pad junctions, less the 0.24 pF compensation
+     - 0.5%
+     - pad cell 0.2 to 0.27 pF over the swing, 25 fF left against 5 pF
+   * - charge injection, feedthrough and comparator reset
+     - 0.5%
+     - 35 fC on the shared node, reset inside the precharge
+   * - settling and leakage
+     - 0.2%
+     - 20 time constants a phase, pad cell leakage at 85 C
+   * - margin
+     - 1.5%
+     -
+
+3 Crossings
+===========
+
+Each block's shortest bench was run once through benches/crossings.toml,
+outside CI, at the crossings of the specification's ranges. slow_cold is ss
+at 3.0 V and -40 C with wcs passives. fast_hot_low is ff at 3.0 V and 85 C
+with bcs passives. slow_bcs is ss at -40 C with bcs passives, and fast_wcs is
+ff at 85 C with wcs passives, each at 3.0 V (low) and 3.6 V (high). The
+comparator and the bank are extracted, the clock generator and the level
+shifters are schematic. Every run finished, and every figure below meets its
+row. The table below gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - strobe after p1 (clockgen)
+     - vdd with vddd off (vddd_off)
+     - bank A, B (capbank_block)
+     - resolve at 50 mV (resolve)
+     - kickback (comparator_block)
+   * - slow_cold
+     - 25.7 ns
+     - 0.04 nA
+     - 11.35, 3.04 pF
+     - 9.72 ns
+     - 1.4 mV
+   * - fast_hot_low
+     - 34.0 ns
+     - 3.6 nA
+     - 9.32, 2.50 pF
+     - 10.85 ns
+     - 1.6 mV
+   * - slow_bcs_low
+     - 25.7 ns
+     - 0.04 nA
+     - 9.32, 2.50 pF
+     - 9.72 ns
+     - 1.5 mV
+   * - slow_bcs_high
+     - 20.6 ns
+     - 0.04 nA
+     - 9.32, 2.50 pF
+     - 7.09 ns
+     - 2.8 mV
+   * - fast_wcs_low
+     - 34.0 ns
+     - 3.6 nA
+     - 11.36, 3.04 pF
+     - 10.85 ns
+     - 1.5 mV
+   * - fast_wcs_high
+     - 27.5 ns
+     - 5.7 nA
+     - 11.36, 3.04 pF
+     - 8.34 ns
+     - 2.7 mV
+
+The vddd_off runs at the three slow crossings printed their current, but
+signoff held the figure as not measured, since a value of 4e-5 uA looked to
+it like a missing unit prefix. The bench now lists the figure in as_printed.
+
+4 Run times
 ===========
 
 Each bench was run alone through `signoff sim` at each corner, on one
