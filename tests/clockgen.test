@@ -15,9 +15,10 @@ set figure_names {
     clockgen_uw levelup_uw vdd_uw vddd_uw idle_vdd_na
 }
 
-# Every edge is counted from the clk edge that moves it. With these delays
-# the bench should print strobe_to_p2 143 ns, dead_rise 12 ns, dead_fall
-# 15 ns, dead_max 20 ns and strobe_fall_after_p1 28 ns.
+# Every edge is counted from the clk edge that moves it, the first group from
+# the rising edge and the second from the falling one. With these delays the
+# bench should print strobe_to_p2 143 ns, dead_rise 12 ns, dead_fall 15 ns,
+# dead_max 20 ns and strobe_fall_after_p1 28 ns.
 set defaults {
     vdd                  3.3
     vddd                 1.2
@@ -155,6 +156,15 @@ test clockgen-p1-late {p1 falls after p1d: dead_fall from p1, dead_max from p1d}
     list $failed [near $figures dead_fall_ns 13 0.5] \
         [near $figures dead_max_ns 18 0.5] \
         [near $figures dead_rise_ns 12 0.5]
+} -result {0 1 1 1}
+
+# The mirror case at the rising edge: p1d now comes on 29 ns before p1, so
+# the S2 gap is the shortest and the S1 gap the longest.
+test clockgen-p1d-early {p1d comes on before p1: dead_rise from p1d, dead_max from p1} -body {
+    lassign [run_bench rise_p1 200n fall_p1b 197n] failed figures
+    list $failed [near $figures dead_rise_ns 18 0.5] \
+        [near $figures dead_max_ns 47 0.5] \
+        [near $figures dead_fall_ns 15 0.5]
 } -result {0 1 1 1}
 
 test clockgen-strobe-late {a late strobe shortens its lead on p2} -body {
