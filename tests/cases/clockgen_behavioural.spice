@@ -19,7 +19,8 @@ Ilow   vddd  vss {levelup_vddd_current}
 * -----------------------------------------------------------------------------
 * Delayed copies of clk
 * -----------------------------------------------------------------------------
-* The copy is ideal, so each matched line repeats the clk ramp exactly.
+* The copy is ideal, so each matched line repeats the clk ramp exactly. The
+* last letter of a line names the clk edge that it serves, rising or falling.
 Bcopy  copy  vss v = v(clk)
 Xp1r   copy  d_p1r   vss  delay_line  td={rise_p1}
 Xp1f   copy  d_p1f   vss  delay_line  td={fall_p1}
@@ -39,10 +40,10 @@ Xstf   copy  d_stf   vss  delay_line  td={fall_strobe}
 * -----------------------------------------------------------------------------
 * Phases
 * -----------------------------------------------------------------------------
-* p1, p1d and p2b follow clk, p1b, p1db and p2 are its complement. The
-* delays of p1b, p1db and p2 are counted from the clk edge that moves them
-* (rise_p2 from the falling clk edge), so the later line decides the first
-* edge of the pulse and the earlier one the second.
+* p1, p1d and p2b follow clk and p1b, p1db and p2 are its complement. Each
+* delay is counted from the clk edge that moves it (rise_p2 from the falling
+* clk edge). The min or max of the two lines keeps each edge on its own line
+* whichever delay is the longer.
 Bp1    p1    vss v = (rise_p1 > fall_p1)
 +                  ? min(v(d_p1r), v(d_p1f)) : max(v(d_p1r), v(d_p1f))
 Bp1b   p1b   vss v = v(vdd) - ((fall_p1b > rise_p1b)
