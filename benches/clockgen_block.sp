@@ -61,6 +61,15 @@ save v(clk) v(rng) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(strobe)
 let tstop = 4*tclk
 tran 10n $&tstop
 
+* A run that stopped early leaves the windows below short, so it gives no
+* figure.
+let finished = time[length(time) - 1] gt tstop - 1e-9
+set finished = "$&finished"
+if $finished = 0
+  echo "Error: the run stopped early"
+  quit 1
+end
+
 * edges of the third period
 let trise = 2*tclk - 20n
 let tfall = 2.5*tclk - 20n
@@ -89,9 +98,9 @@ let p1_last  = max(p1_f, p1b_r)
 let p1d_last = max(p1d_f, p1db_r)
 let p2_on    = min(p2_r, p2b_f)
 let strobe_to_p2_ns = (p2_first - st_r)*1e9
-let dead_rise_ns    = (p1_on - p2_last)*1e9
+let dead_rise_ns    = (min(p1_on, p1d_on) - p2_last)*1e9
 let dead_fall_ns    = (p2_on - max(p1_last, p1d_last))*1e9
-let dead_max_ns     = max(p1d_on - p2_last, p2_on - p1_last)*1e9
+let dead_max_ns     = max(max(p1_on, p1d_on) - p2_last, p2_on - min(p1_last, p1d_last))*1e9
 let strobe_fall_ns  = (st_f - p1_on)*1e9
 
 * range latch

@@ -54,6 +54,15 @@ altermod dperim tt = 0
 altermod dperim rs = 0
 run
 
+* A run that stopped early leaves the idle window short, so it gives no
+* figure.
+let finished = time[length(time) - 1] gt stop - 1e-9
+set finished = "$&finished"
+if $finished = 0
+  echo "Error: the run stopped early"
+  quit 1
+end
+
 meas tran idle_current avg i(vvdd) from=$&settle to=$&stop
 let idle_vdd_ua = -idle_current*1e6
 
@@ -63,7 +72,12 @@ let high = 0.9*vdd
 let last = length(time) - 1
 let undefined_nets = 0
 foreach net clk_hv rng_hv p1 p1b p1d p1db p2 p2b strobe rnga rngab dec
+  let level = -1e6
   let level = v(xdut.$net)[last]
+  if level lt -1e5
+    echo "Error: no net xdut.$net"
+    quit 1
+  end
   if (level gt low) and (level lt high)
     echo "undefined: $net at $&level V"
     let undefined_nets = undefined_nets + 1
