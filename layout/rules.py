@@ -170,11 +170,16 @@ def spacing(layout, top, lines):
     count, shortfall = 0, 0.0
     for rule, name, width, run, space in SPACING:
         metal = region(layout, top, f"{name}.drawing")
-        lines_of_rule = metal - region(layout, top, "IND.drawing") if name == "TopMetal2" else metal
+        judged = metal - region(layout, top, "IND.drawing") if name == "TopMetal2" else metal
         half = round(width / 2 / dbu)
-        wide = lines_of_rule.sized(-half).sized(half)
-        pairs = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Euclidian,
-                                       None, round(run / dbu) + 1, None)
+        wide = judged.sized(-half).sized(half)
+
+        # The kit checks all metal against the wide part, which misses a notch
+        # within one polygon. The wide part is checked against itself, notches
+        # included, and the rest of the metal against the wide part.
+        limits = (False, db.Metrics.Euclidian, None, round(run / dbu) + 1, None)
+        pairs = wide.space_check(round(space / dbu), *limits) \
+            + (metal - wide).separation_check(wide, round(space / dbu), *limits)
         for marker in pairs.polygons().merged().each():
             found = min(pair.distance() for pair in pairs.interacting(db.Region(marker)).each()) * dbu
             lines.append(f"violation {rule} {name} {box_um(marker.bbox(), dbu)} space {found:.3f} below {space:g} um")

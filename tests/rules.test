@@ -193,6 +193,19 @@ test m1-stepped {a stepped neighbour is one violation at its closest space, eith
         [near [figure $upper wide_space_shortfall_um] 0.02]
 } -result {1 {{space 0.200}} 1 1 {{space 0.200}} 1}
 
+test m1-both-wide {two wide lines at 0.21 um are one violation} -body {
+    set result [rules [draw m1_both {Metal1 0 0 0.31 3 Metal1 0.52 1 0.83 2.1}]]
+    list [figure $result wide_space_violations] [near [figure $result wide_space_shortfall_um] 0.01]
+} -result {1 1}
+
+test m1-notch {a notch of 0.21 um between two arms of one polygon, both wide or one wide} -body {
+    set both [rules [draw m1_notch_wide {Metal1 0 0 0.31 3 Metal1 0.52 0 0.83 3 Metal1 0 0 0.83 0.5}]]
+    set one  [rules [draw m1_notch_one  {Metal1 0 0 0.31 3 Metal1 0.52 0 0.72 3 Metal1 0 0 0.72 0.5}]]
+    set thin [rules [draw m1_notch_thin {Metal1 0 0 0.29 3 Metal1 0.50 0 0.70 3 Metal1 0 0 0.70 0.5}]]
+    list [figure $both wide_space_violations] [figure $one wide_space_violations] \
+        [figure $thin wide_space_violations]
+} -result {1 1 0}
+
 test m1-alone {a wide line with no neighbour has no violation} -body {
     set result [rules [draw m1_alone {Metal1 0 0 12 12 Metal1 20 0 20.31 5}]]
     list [figure $result wide_space_violations] [figure $result wide_space_shortfall_um]
