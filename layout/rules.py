@@ -131,7 +131,8 @@ def latchup(layout, top, lines):
     dbu = layout.dbu
     layer = {name: region(layout, top, name) for name in LAYERS}
 
-    # derived areas as in the kit
+    # Derived areas follow the kit. Its N+ Activ is Activ outside pSD and
+    # nSD:block, so the drawn nSD layer plays no part.
     digisub = layer["DigiSub.drawing"]
     pwell = db.Region(top.bbox()) - layer["PWell.block"] - layer["NWell.drawing"] \
         - (digisub - digisub.sized(-1))
