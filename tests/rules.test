@@ -59,6 +59,17 @@ proc tie {x y} {
         pSD [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 2.2}] [expr {$y + 2.2}]
 }
 
+# substrate ring of 2 um with its pSD, inner edge from x0 y0 to x1 y1
+proc ring {x0 y0 x1 y1} {
+    set boxes {}
+    foreach {a b c d} [list $x0 [expr {$y0 - 2}] $x1 $y0  $x0 $y1 $x1 [expr {$y1 + 2}] \
+                           [expr {$x0 - 2}] [expr {$y0 - 2}] $x0 [expr {$y1 + 2}] \
+                           $x1 [expr {$y0 - 2}] [expr {$x1 + 2}] [expr {$y1 + 2}]] {
+        lappend boxes Activ $a $b $c $d pSD [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+    }
+    return $boxes
+}
+
 proc nplus {x0 y0 x1 y1} {
     list Activ $x0 $y0 $x1 $y1
 }
@@ -125,6 +136,13 @@ test lub-ptap-nwell {P+ inside an n-well is no substrate tie} -body {
     set result [rules [draw lub_ptap_nwell [tie 0 0] {NWell -1 -1 3 3} [tie 40 0] [nplus 6 0 8 2]]]
     list [figure $result lub_violations] [near [figure $result lub_worst_um] 34.0]
 } -result {1 1}
+
+test lub-ring {N+ in a ring, farthest at its centre, 19 um passes and 21 um fails} -body {
+    set inside [rules [draw lub_ring19 [ring 0 0 38 38] [nplus 18 18 20 20]]]
+    set beyond [rules [draw lub_ring21 [ring 0 0 42 42] [nplus 20 20 22 22]]]
+    list [figure $inside lub_violations] [near [figure $inside lub_worst_um] 19.0] \
+        [figure $beyond lub_violations] [near [figure $beyond lub_worst_um] 21.0]
+} -result {0 1 1 1}
 
 test lub-hierarchy {a tie in a placed subcell counts at its placed position} -body {
     set result [rules [draw lub_child [nplus 60 0 71 2] child 50 0 [tie 0 0]]]
