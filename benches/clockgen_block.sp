@@ -101,7 +101,8 @@ let strobe_to_p2_ns = (p2_first - st_r)*1e9
 let dead_rise_ns    = (min(p1_on, p1d_on) - p2_last)*1e9
 let dead_fall_ns    = (p2_on - max(p1_last, p1d_last))*1e9
 let dead_max_ns     = max(max(p1_on, p1d_on) - p2_last, p2_on - min(p1_last, p1d_last))*1e9
-let strobe_fall_ns  = (st_f - p1_on)*1e9
+let strobe_width_ns = (st_f - st_r)*1e9
+let reset_to_p2_ns  = (p2_first - st_f)*1e9
 
 * range latch
 let t_first  = 0.4*tclk
@@ -144,7 +145,8 @@ echo "strobe_to_p2_ns = $&strobe_to_p2_ns"
 echo "dead_rise_ns = $&dead_rise_ns"
 echo "dead_fall_ns = $&dead_fall_ns"
 echo "dead_max_ns = $&dead_max_ns"
-echo "strobe_fall_after_p1_ns = $&strobe_fall_ns"
+echo "strobe_width_ns = $&strobe_width_ns"
+echo "reset_to_p2_ns = $&reset_to_p2_ns"
 echo "rnga_follows = $&rnga_follows"
 echo "rnga_holds = $&rnga_holds"
 echo "clockgen_uw = $&clockgen_uw"

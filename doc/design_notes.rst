@@ -35,17 +35,26 @@ and converged at every corner in both clock states, so every run carries it.
 1.4 Time step too small on vr
 -----------------------------
 
-The whole-circuit run stopped at an edge of p2 with 'timestep too small,
-trouble with node vr', at a different edge for each change of options. A vr
-wire estimate and gmin of 1e-11 S were first added, without a cause. Once the
-pad cell was on pad every run stopped, and the cause was found in the kit's
-antenna diode model (1.10). The vr stop itself was not seen again. Without
-gmin and without the vr estimate, power_b ran to its end at ten electrode
-values from 1 pF to 16 pF at all three corners (30 runs, schematic blocks, no
-pad cell), the landed circuit ran top_b at tt and fast_hot with a 0.24 pF
-capacitor on pad, and the present circuit ran all 48 points of `make sweep`.
-gmin is back at its default. The 20 fF on vr stays as the estimate of the
-routing from the pin to the pump, for which it was sized.
+The whole-circuit run stopped at an edge of p2 (or at the rising clk edge)
+with 'timestep too small, trouble with node vr', at a different edge for
+each change of options. A vr wire estimate and gmin of 1e-11 S were first
+added, without a cause, and are gone: gmin is at its default, and the 20 fF
+on vr stays as the estimate of the routing from the pin to the pump, for
+which it was sized. Once the pad cell was on pad every run stopped, at the
+kit's antenna diode model (1.10). With the drawn pump, the stop was met
+again at trtol 1 (1.20): top_b at tt stopped 85 ns after the clk edge while
+the strobe tap regenerated, and Newton failed at every step down to
+2.5e-20 s, with vr still at 1.5000 V. The same run finished with the pad
+cell replaced by a 1 Ohm wire, with vr driven without its 1 kOhm, with the
+vr estimate removed or raised to 2 pF, at reltol 1e-5, at vntol 1e-5 and
+with trapezoidal integration, each change on its own. So the stop is not
+made by an element on vr: it comes at a regenerative edge (the NOR pair at
+the p2 edges, the comparator at the rising clk edge, the strobe tap), where
+Newton does not converge at reltol 1e-4, and vr is only the node that
+ngspice names. Which part of the models makes Newton fail there was not
+found. Every whole-circuit run is now at reltol 1e-5 (1.20), and the Cp
+sweep of `make sweep` is the test: it ran to its end at every point in
+both ranges at every corner (section 5).
 
 1.5 Clock generator bench run time
 ----------------------------------
@@ -137,9 +146,22 @@ in the simulation too. The bench powers vdd up with that ramp.
 
 The strobe was cleared by the delayed p2, so the comparator reset about
 10 ns into the share phase and its input pair and tail put their charge on
-the node being shared. The strobe is now the NOR of clkb and the delayed
-p1d. It rises with clk as before and falls 20 to 34 ns after p1 closes S1 at
-every corner and crossing, so the reset charge goes to vr through S1.
+the node being shared. The strobe then became the NOR of clkb and the
+delayed p1d, which rose with clk and fell about 28 ns after p1 closed S1.
+That held the comparator in evaluation for some 180 ns, through the opening
+of p2 and the move of top from Vx to VR, and whole-circuit runs then lost
+decisions in the held StrongARM (1.20). The strobe is now a pulse from the
+rising clk edge until the hold-off ramp has fallen by one pmos threshold
+(62 to 94 ns at the three corners, clockgen bench), and the comparator
+waits in reset, its decision held by the SR latch, for 59 to 88 ns before
+p2 opens. Its reset charge lands on the shared node after the decision has
+been taken, and in the precharge that follows S1, S2 and S5 drive top, bot
+and pad to VR, 0 and 0, so none of it stays in the next sample. The tap is
+a clocked inverter on the ramp with a feedback pair, so no crossbar current
+flows while the ramp is at mid-rail; the clock generator draws 17 nW more
+at tt than with the p1d strobe (0.328 against 0.311 uW, clockgen bench).
+Rows strobe_width (at least 30 ns, three resolve times at slow_cold) and
+reset_before_p2 (at least 20 ns) hold the timing.
 
 1.14 Pad cell on the electrode
 ------------------------------
@@ -192,6 +214,33 @@ The first behavioural comparator of the tests switched its output within one
 time step, so each measured delay was off by up to a time step (0.26 ns).
 Its edge is now rounded with a 1 ns RC, and the expected delays include the
 ln 2 ns that the RC adds.
+
+1.20 Held decisions lost at reltol 1e-4
+---------------------------------------
+
+With the drawn pump, the kit's pad cell and the strobe of 1.13 held for
+180 ns, top_b at tt and at slow_cold returned nine right decisions: a
+touched Vx 150 to 210 mV below vth was resolved, set the SR latch, and
+then, 141 to 144 ns after the clk edge, the StrongARM (tt) or the SR latch
+itself (slow_cold, with both its inputs high) changed state within one
+accepted time step of 1.4 to 1.7 ns, with no input to drive it. Both happen
+while the hold-off ramp turns the clock generator over. No physical path
+explains it (the supplies and the substrate are ideal in these runs), and
+the same netlist keeps every decision at trtol 1, at reltol 1e-5 or with
+trapezoidal integration, so the integrator accepted a step that crossed from
+one state of a held latch to the other.
+
+At trtol 1 and reltol 1e-4, top_b at tt then stopped with 'timestep too
+small, trouble with node vr' (1.4) at 85 ns after the clk edge, as the
+strobe tap regenerated. Newton failed there at every step down to 2.5e-20 s,
+also with 60 iterations a step (itl4), while vr itself was still at 1.5000 V.
+
+Every whole-circuit run (top, power, sweep, vddd_off and clockgen benches,
+through the option line of signoff/cotap.toml) now runs at reltol 1e-5, as
+the offset bench already did (1.8). With it the six top runs and the six
+power runs keep every decision and finish with the strobe of 1.13, the kit's
+antenna diode as in 1.10 and the drawn pump. The runs take about four times
+as long (section 4).
 
 2 Accuracy budget
 =================

@@ -22,15 +22,6 @@ Xleveldown  dec raw vddd vss cotap_leveldown
 * The debounce is not in the netlist yet, so rst_n and touch stay open here.
 
 * -----------------------------------------------------------------------------
-* Wire loads of cotap_pump
-* -----------------------------------------------------------------------------
-* Its own wiring, deleted once the pump is drawn. The bank's plates and
-* straps come with its extraction.
-Xwire_pump_top  top  vss cparasitic c=20f
-Xwire_pump_bot  bot  vss cparasitic c=20f
-Xwire_pump_sec  sec  vss cparasitic c=10f
-
-* -----------------------------------------------------------------------------
 * Wire loads of cotap_clockgen and the level shifters
 * -----------------------------------------------------------------------------
 Xwire_p1    p1     vss cparasitic c=15f

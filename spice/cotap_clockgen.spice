@@ -101,13 +101,31 @@ Xp2bn      p2b        phase2     vss        vss  sg13_hv_nmos w=0.6u l=0.45u
 * ----------------------------------------------------------------------------
 * Strobe
 * ----------------------------------------------------------------------------
-* NOR of clkb and the delayed p1d. The rising clk edge sets it, and it falls
-* about 10 ns after p1d rises, so the comparator resets inside the
-* precharge while S1 holds top and its reset charge stays out of the sample.
+* A pulse from the rising clk edge until the hold-off ramp has fallen by one
+* pmos threshold: long enough for three resolve times at slow_cold, and over
+* well before p2 opens. The comparator then waits in reset, with its decision
+* in the SR latch, while p2 opens and top moves to VR. Its reset charge lands
+* on the shared node after the decision, and S1, S2 and S5 drive top, bot and
+* pad in the precharge that follows, so none of it stays in the next sample.
+* The tap is a clocked inverter: its pull-down acts only while clk is low, so
+* no crossbar current flows while the ramp passes slowly through mid-rail.
+* Once the tap is half way up, its inverter turns on the feedback pair, which
+* pulls it up at once, so the NOR below is not left with its input at
+* mid-rail. The long inverter limits its own crossbar current, and the pair
+* is off while clk is low, when the tap is pulled down.
+Xtapp      early      slow       vdd        vdd  sg13_hv_pmos w=0.3u l=0.4u
+Xtapna     early      slow       tapmid     vss  sg13_hv_nmos w=0.3u l=0.45u
+Xtapnb     tapmid     clkb       vss        vss  sg13_hv_nmos w=0.3u l=0.45u
+Xtapip     earlyb     early      vdd        vdd  sg13_hv_pmos w=0.3u l=2u
+Xtapin     earlyb     early      vss        vss  sg13_hv_nmos w=0.3u l=2u
+Xtapfa     tapfb      clkb       vdd        vdd  sg13_hv_pmos w=0.6u l=0.4u
+Xtapfb     early      earlyb     tapfb      vdd  sg13_hv_pmos w=0.6u l=0.4u
+
+* NOR of clkb and the tap
 Xstrobepa  strobemid  clkb       vdd        vdd  sg13_hv_pmos w=1.2u l=0.4u
-Xstrobepb  strobe     p1dlate    strobemid  vdd  sg13_hv_pmos w=1.2u l=0.4u
+Xstrobepb  strobe     early      strobemid  vdd  sg13_hv_pmos w=1.2u l=0.4u
 Xstrobena  strobe     clkb       vss        vss  sg13_hv_nmos w=0.3u l=0.45u
-Xstrobenb  strobe     p1dlate    vss        vss  sg13_hv_nmos w=0.3u l=0.45u
+Xstrobenb  strobe     early      vss        vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ----------------------------------------------------------------------------
 * Range latch

@@ -11,14 +11,14 @@ set cases [file join $root tests cases]
 
 set figure_names {
     strobe_to_p2_ns dead_rise_ns dead_fall_ns dead_max_ns
-    strobe_fall_after_p1_ns rnga_follows rnga_holds
+    strobe_width_ns reset_to_p2_ns rnga_follows rnga_holds
     clockgen_uw levelup_uw vdd_uw vddd_uw idle_vdd_na
 }
 
 # Every edge is counted from the clk edge that moves it, the first group from
 # the rising edge and the second from the falling one. With these delays the
 # bench should print strobe_to_p2 143 ns, dead_rise 12 ns, dead_fall 15 ns,
-# dead_max 20 ns and strobe_fall_after_p1 28 ns.
+# dead_max 20 ns, strobe_width 77 ns and reset_to_p2 66 ns.
 set defaults {
     vdd                  3.3
     vddd                 1.2
@@ -29,7 +29,7 @@ set defaults {
     rise_p1              165n
     fall_p1db            168n
     rise_p1d             171n
-    fall_strobe          190n
+    fall_strobe          80n
     rise_p1b             4n
     fall_p1              7n
     rise_p1db            9n
@@ -133,8 +133,9 @@ test clockgen-edges {known answer: strobe lead, dead times and strobe fall} -bod
         [near $figures dead_rise_ns 12 0.5] \
         [near $figures dead_fall_ns 15 0.5] \
         [near $figures dead_max_ns 20 0.5] \
-        [near $figures strobe_fall_after_p1_ns 28 0.5]
-} -result {0 1 1 1 1 1}
+        [near $figures strobe_width_ns 77 0.5] \
+        [near $figures reset_to_p2_ns 66 0.5]
+} -result {0 1 1 1 1 1 1}
 
 # Each switch pair moves its other gate first, so the later outgoing and the
 # earlier incoming gate change sides and every figure must stay.
@@ -146,8 +147,9 @@ test clockgen-edges-mirrored {the pmos and nmos gate of every pair in the other 
         [near $figures dead_rise_ns 12 0.5] \
         [near $figures dead_fall_ns 15 0.5] \
         [near $figures dead_max_ns 20 0.5] \
-        [near $figures strobe_fall_after_p1_ns 28 0.5]
-} -result {0 1 1 1 1 1}
+        [near $figures strobe_width_ns 77 0.5] \
+        [near $figures reset_to_p2_ns 66 0.5]
+} -result {0 1 1 1 1 1 1}
 
 # p1 now leaves after p1d, so the fall dead time is counted from p1 and the
 # longest dead time is the one before p1d.
@@ -168,9 +170,17 @@ test clockgen-p1d-early {p1d comes on before p1: dead_rise from p1d, dead_max fr
 } -result {0 1 1 1}
 
 test clockgen-strobe-late {a late strobe shortens its lead on p2} -body {
-    lassign [run_bench rise_strobe 41n fall_strobe 230n] failed figures
+    lassign [run_bench rise_strobe 41n fall_strobe 120n] failed figures
     list $failed [near $figures strobe_to_p2_ns 105 0.5] \
-        [near $figures strobe_fall_after_p1_ns 68 0.5]
+        [near $figures strobe_width_ns 79 0.5] \
+        [near $figures reset_to_p2_ns 26 0.5]
+} -result {0 1 1 1}
+
+# A strobe that falls after p2 opens gives a negative reset margin.
+test clockgen-strobe-past-p2 {a strobe falling after p2 opens: reset_to_p2 below zero} -body {
+    lassign [run_bench fall_strobe 200n] failed figures
+    list $failed [near $figures strobe_width_ns 197 0.5] \
+        [near $figures reset_to_p2_ns -54 0.5]
 } -result {0 1 1}
 
 # -----------------------------------------------------------------------------
@@ -242,7 +252,7 @@ test clockgen-power-supply {power follows the corner supplies of fast_hot} -body
 # -----------------------------------------------------------------------------
 test clockgen-strobe-stuck {a strobe that never moves fails both strobe figures} -body {
     lassign [run_bench stuck_strobe 1] failed figures
-    list $failed [absent $figures {strobe_to_p2_ns strobe_fall_after_p1_ns}]
+    list $failed [absent $figures {strobe_to_p2_ns strobe_width_ns reset_to_p2_ns}]
 } -result {1 {}}
 
 test clockgen-p1d-stuck {a p1d that never rises fails the dead times that use it} -body {
