@@ -287,44 +287,44 @@ row. The table below gives the results.
    :header-rows: 1
 
    * - Corner
-     - strobe after p1 (clockgen)
+     - strobe width, reset before p2 (clockgen)
      - vdd with vddd off (vddd_off)
      - bank A, B (capbank_block)
      - resolve at 50 mV (resolve)
      - kickback (comparator_block)
    * - slow_cold
-     - 25.7 ns
-     - 0.04 nA
+     - 94, 59 ns
+     - 0.03 nA
      - 11.35, 3.04 pF
      - 9.72 ns
      - 1.4 mV
    * - fast_hot_low
-     - 34.0 ns
-     - 3.6 nA
+     - 86, 94 ns
+     - 3.5 nA
      - 9.32, 2.50 pF
      - 10.85 ns
      - 1.6 mV
    * - slow_bcs_low
-     - 25.7 ns
-     - 0.04 nA
+     - 83, 51 ns
+     - 0.03 nA
      - 9.32, 2.50 pF
      - 9.72 ns
      - 1.5 mV
    * - slow_bcs_high
-     - 20.6 ns
+     - 64, 47 ns
      - 0.04 nA
      - 9.32, 2.50 pF
      - 7.09 ns
      - 2.8 mV
    * - fast_wcs_low
-     - 34.0 ns
-     - 3.6 nA
+     - 85, 120 ns
+     - 3.5 nA
      - 11.36, 3.04 pF
      - 10.85 ns
      - 1.5 mV
    * - fast_wcs_high
-     - 27.5 ns
-     - 5.7 nA
+     - 73, 98 ns
+     - 5.6 nA
      - 11.36, 3.04 pF
      - 8.34 ns
      - 2.7 mV
@@ -336,8 +336,10 @@ it like a missing unit prefix. The bench now lists the figure in as_printed.
 4 Run times
 ===========
 
-Each bench was run alone through `signoff sim` at each corner, on one
-ngspice thread. The table below gives the user CPU time of each run.
+The whole-circuit benches run on the extracted pump, bank and comparator at
+reltol 1e-5 (1.20). The table below gives the user CPU time of each run,
+taken from `signoff sim` with eight runs at once on the 8 cores, each on one
+ngspice thread.
 
 .. list-table::
    :header-rows: 1
@@ -348,24 +350,24 @@ ngspice thread. The table below gives the user CPU time of each run.
      - fast_hot
      - Budget
    * - top_a
-     - 40 s
-     - 38 s
-     - 38 s
+     - 153 s
+     - 152 s
+     - 141 s
      - 300 s
    * - top_b
-     - 40 s
-     - 38 s
-     - 38 s
+     - 157 s
+     - 156 s
+     - 157 s
      - 300 s
    * - power_a
-     - 16 s
-     - 15 s
-     - 15 s
+     - 50 s
+     - 57 s
+     - 55 s
      - 120 s
    * - power_b
-     - 14 s
-     - 14 s
-     - 14 s
+     - 49 s
+     - 50 s
+     - 51 s
      - 120 s
    * - offset, per sample
      - 7 s
@@ -375,6 +377,35 @@ ngspice thread. The table below gives the user CPU time of each run.
 
 The offset times are the mean over 30 mismatch samples at each corner, run
 with the kit's mismatch libraries from decks outside the sign-off command,
-with at most 8.6 s for a sample. `signoff run` takes its 30 samples at tt. A whole `signoff run` of
-signoff/cotap.toml, with the planted fault, took 8.7 CPU minutes and 1.9
-minutes on 8 cores.
+with at most 8.6 s for a sample. `signoff run` takes its 30 samples at tt.
+RUNTIME_WHOLE
+
+5 Electrode sweep
+=================
+
+`make sweep` runs the whole circuit at eight electrode values in each range,
+0.5 C to 3 C through the 1 kOhm panel resistor, at every corner. Each run
+takes 3.3 periods, and Vx and raw are read at the decision of 3T. All 48
+runs finished. The touch threshold below is the electrode capacitance at
+which Vx crosses VTH, interpolated between the two points around it, where
+the decision must flip as well. The design value is 1.5 C (15 pF and
+3.75 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - slow_cold
+     - fast_hot
+   * - A (C = 10 pF)
+     - 14.27 pF
+     - 15.74 pF
+     - 12.83 pF
+   * - B (C = 2.5 pF)
+     - 3.62 pF
+     - 4.03 pF
+     - 3.26 pF
+
+The spread follows the MIM corners, since VTH is a fixed voltage and Vx
+scales with C against the electrode.

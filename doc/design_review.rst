@@ -113,11 +113,15 @@ that covers it. A run that comes with a part not built yet is named as such.
      - Whole-circuit runs stopped with 'timestep too small' at a p2 edge, and
        with the kit's pad cell on pad every run stopped.
      - serious
-     - Cause found in the kit's antenna diode model (design notes 1.10). The
-       benches drop its transit time and series resistance, which act only
-       in forward conduction. gmin is back at its default.
-     - make sweep, eight electrode values in each range at every corner,
-       which finished in every one of its 48 runs.
+     - Two causes. The kit's antenna diode model steps its reverse current
+       at 3 n Vt, and the benches drop its transit time and series
+       resistance, which act only in forward conduction (design notes 1.10).
+       The vr stop itself comes at regenerative edges, where Newton does not
+       converge at reltol 1e-4, and no element on vr takes part (design
+       notes 1.4). Every whole-circuit run is at reltol 1e-5, and gmin is at
+       its default.
+     - make sweep, eight electrode values through 1 kOhm in each range at
+       every corner, 48 runs, each to its end.
    * - L-2
      - The decision at 2T, the only one within a period of the touch, was not
        judged, and the release fell in a share phase.
@@ -148,10 +152,13 @@ that covers it. A run that comes with a part not built yet is named as such.
      - The comparator reset 10 ns into the share phase and left about 30 to
        43 fC on the shared node.
      - minor
-     - The strobe falls about 25 ns after p1 closes S1, so the comparator
-       resets inside the precharge.
-     - Row strobe_in_precharge from the clock generator bench at every
-       corner, and the charge left on top in the pump block bench.
+     - The strobe is a pulse of 62 to 94 ns from the rising clk edge, so the
+       comparator resets after its decision and 59 to 88 ns before p2 opens,
+       and the precharge that follows drives top, bot and pad. A strobe held
+       into the precharge lost held decisions (design notes 1.13, 1.20).
+     - Rows strobe_width and reset_before_p2 from the clock generator bench
+       at every corner, and row pump_charge_left_b of the pump's block
+       configuration at every corner.
    * - L-7
      - The estimates for the routing between blocks would have been deleted
        with the drawn blocks' own estimates.
