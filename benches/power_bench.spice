@@ -12,7 +12,7 @@ Vrst   rst_src   0 {vddd}
 Rrst   rst_src   rst_n 100
 
 * touched electrode throughout
-Rpanel pad   panel 1k
+Rpanel bondpad panel 1k
 Cpanel panel 0 {2*cbase}
 
 * -----------------------------------------------------------------------------
@@ -24,6 +24,17 @@ Cpanel panel 0 {2*cbase}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The kit's antenna diode stops runs with 'timestep too small'. Its soft
+* breakdown puts a 37 pA step into the reverse current at 3 n Vt, which the
+* transit time turns into a step of stored charge, and its series resistance
+* leaves a nearly bare inner node. Both only act in forward conduction, which
+* the kit leaves unmodelled and these diodes never see, so both are dropped.
+* The reverse current and the junction capacitance stay as the kit has them.
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 run
 let vdd   = v(vdd)
 let ivdd  = i(vvdd)

@@ -21,15 +21,15 @@ Rrst   rst_src   rst_n 100
 * -----------------------------------------------------------------------------
 * Panel and finger
 * -----------------------------------------------------------------------------
-* The finger joins from 1.25T (mid precharge) to 6.75T (mid share) and is
-* discharged while away.
-Rpanel  pad    panel 1k
+* The finger joins at 1.25T and leaves at 7.25T, both in mid precharge, and
+* is discharged while away.
+Rpanel  bondpad panel 1k
 Cbase   panel  0 {cbase}
 Cfinger finger 0 {cbase}
 Sjoin   panel  finger join  0 finger_switch
 Sdrain  finger 0      drain 0 finger_switch
-Vjoin   join   0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} 1 {6.75*period} 1 {6.75*period+edge} 0)
-Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {6.75*period} 0 {6.75*period+edge} 1)
+Vjoin   join   0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} 1 {7.25*period} 1 {7.25*period+edge} 0)
+Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7.25*period+edge} 1)
 .model finger_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * -----------------------------------------------------------------------------
@@ -41,6 +41,17 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {6.75*period} 0 {6
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The kit's antenna diode stops runs with 'timestep too small'. Its soft
+* breakdown puts a 37 pA step into the reverse current at 3 n Vt, which the
+* transit time turns into a step of stored charge, and its series resistance
+* leaves a nearly bare inner node. Both only act in forward conduction, which
+* the kit leaves unmodelled and these diodes never see, so both are dropped.
+* The reverse current and the junction capacitance stay as the kit has them.
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 run
 let raw  = v(raw)
 let vddd = v(vddd)
