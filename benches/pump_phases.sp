@@ -9,9 +9,9 @@
 .param vlow   = 1.4
 .param vth    = 1.25
 .param change = {period + period/4}
-.param hold   = 145n
-.param close  = 165n
-.param reset  = 190n
+.param reset  = 80n
+.param hold   = 155n
+.param close  = 170n
 
 * ============================================================================
 * Supplies and phases
@@ -22,9 +22,10 @@ Vddd  vddd  0  {vddd}
 Vvth  vth_s 0  {vth}
 
 * The clock starts high, so the first phase is a precharge and every node
-* has a DC path at the operating point. The rising clk edge at kT raises the
-* strobe, p2 opens at kT + 145 ns, p1 closes from kT + 165 ns, and the strobe
-* falls at kT + 190 ns, so the comparator resets while S1 holds top.
+* has a DC path at the operating point. The strobe is a pulse from the rising
+* clk edge at kT to kT + 80 ns, as from the clock generator. The comparator
+* has decided by then and waits in reset until p2 opens at kT + 155 ns. p1
+* closes from kT + 170 ns and p1d 5 ns later.
 Vp1    p1_s    0  PULSE({vdd} 0 {half-edge}    {edge} {edge} {half+close}        {period})
 Vp1b   p1b_s   0  PULSE(0 {vdd} {half-edge}    {edge} {edge} {half+close}        {period})
 Vp1d   p1d_s   0  PULSE({vdd} 0 {half}         {edge} {edge} {half+close}        {period})
