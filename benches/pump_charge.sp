@@ -1,10 +1,8 @@
 COTAP pump charge left on the shared node, both ranges
 * ============================================================================
-* pump_charge.sp : charge left on top by the switches and comparator
+* pump_charge.sp : charge left on top by the switches
 * ============================================================================
 
-.include spice/cotap_capbank.spice
-.include spice/cotap_comparator.spice
 .include benches/pump_phases.sp
 
 .param cpa    = 10p
@@ -12,11 +10,13 @@ COTAP pump charge left on the shared node, both ranges
 .param qbench = 100f
 .param ibench = 1u
 .param tbench = {half + 5u}
+.param stop   = {2*period + 300n}
 
 .csparam period = {period}
 .csparam vref   = {vref}
 .csparam vlow   = {vlow}
 .csparam qbench = {qbench}
+.csparam stop   = {stop}
 
 * ranges held from the start
 Vrnga_on    rnga_on_s   0  {vdd}
@@ -33,7 +33,7 @@ Rrnga_off   rnga_off_s  rnga_off  100
 
 .subckt charge_copy top electrode vr_s rnga rngab p1 p1b p1d p1db p2 p2b strobe vth_s vdd
 Rvr      vr_s     vr        1k
-Xbank    top bot sec cotap_capbank
+Xbank    top bot sec 0 cotap_capbank
 Xpump    top bot sec pad vr p1 p1b p1d p1db p2 p2b p2 p2b rnga rngab vdd 0 cotap_pump
 Rpanel   pad      electrode 1k
 Rvth     vth_s    vth       1k
@@ -64,7 +64,7 @@ Cp_bq   electrode_bq  0  {cpb}
 Iq_aq   0  top_aq  PULSE(0 {ibench} {tbench} 10n 10n {qbench/ibench-10n} {period})
 Iq_bq   0  top_bq  PULSE(0 {ibench} {tbench} 10n 10n {qbench/ibench-10n} {period})
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 * ============================================================================
 * Run and figures
@@ -72,14 +72,63 @@ Iq_bq   0  top_bq  PULSE(0 {ibench} {tbench} 10n 10n {qbench/ibench-10n} {period
 
 .control
 save v(top_a) v(top_al) v(top_aq) v(top_b) v(top_bl) v(top_bq)
-let stop = 2*period + 300n
+
+* the kit's antenna diode on the comparator's inn, as in the top benches
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 tran 20n $&stop
 
-* Charge left on top when the strobe rises, the charge that the switches
-* and any earlier comparator reset have added to the shared node by the
-* time of the decision. Vx = slope VR + q/C holds for a linear node, so the
-* lower VR gives the slope, the bench charge gives the capacitance of the
-* shared node, and q = (Vx - slope VR) C at VR.
+* A run that stopped early gives no figure.
+let finished = time[length(time) - 1] gt stop - 1e-9
+set finished = "$&finished"
+if $finished = 0
+  echo "Error: the run stopped early"
+  quit 1
+end
+
+* A failed measure keeps the value it had, so each starts from a value that
+* the checks below refuse.
+let pre_a  = 0
+let pre_al = 0
+let pre_aq = 0
+let pre_b  = 0
+let pre_bl = 0
+let pre_bq = 0
+let vq_a   = 0
+let vq_al  = 0
+let vq_aq  = 0
+let vq_b   = 0
+let vq_bl  = 0
+let vq_bq  = 0
+
+* top at the end of the second precharge
+let precharged = 1.5*period - 20n
+meas tran pre_a  find v(top_a)  at=$&precharged
+meas tran pre_al find v(top_al) at=$&precharged
+meas tran pre_aq find v(top_aq) at=$&precharged
+meas tran pre_b  find v(top_b)  at=$&precharged
+meas tran pre_bl find v(top_bl) at=$&precharged
+meas tran pre_bq find v(top_bq) at=$&precharged
+let miss = vector(6)
+let miss[0] = abs(pre_a  - vref)
+let miss[1] = abs(pre_al - vlow)
+let miss[2] = abs(pre_aq - vref)
+let miss[3] = abs(pre_b  - vref)
+let miss[4] = abs(pre_bl - vlow)
+let miss[5] = abs(pre_bq - vref)
+let precharge_miss = vecmax(miss)
+if precharge_miss gt 1e-3
+  echo "Error: top missed its VR by $&precharge_miss V at the end of the precharge"
+  quit 1
+end
+
+* Charge left on top when the strobe rises. Vx = slope VR + q/C holds for a
+* linear node, so the lower VR gives the slope, the bench charge gives the
+* capacitance of the shared node, and q = (Vx - slope VR) C at VR. A part of
+* q that scales with VR moves the slope as a capacitance would, so it shows
+* in the Vx error and not here.
 let shared = 2*period - 20n
 meas tran vq_a  find v(top_a)  at=$&shared
 meas tran vq_al find v(top_al) at=$&shared
@@ -89,10 +138,24 @@ meas tran vq_bl find v(top_bl) at=$&shared
 meas tran vq_bq find v(top_bq) at=$&shared
 let slope_a = (vq_a - vq_al)/(vref - vlow)
 let slope_b = (vq_b - vq_bl)/(vref - vlow)
-let total_a = qbench/(vq_aq - vq_a)
-let total_b = qbench/(vq_bq - vq_b)
-let charge_a = 1e15*(vq_a - slope_a*vref)*total_a
-let charge_b = 1e15*(vq_b - slope_b*vref)*total_b
+let rise_a  = vq_aq - vq_a
+let rise_b  = vq_bq - vq_b
+
+* Charge sharing gives a slope of 2 C/(C + Cp), between 0 and 2, and the
+* bench charge must raise top.
+if slope_a le 0 or slope_a ge 2 or slope_b le 0 or slope_b ge 2
+  echo "Error: Vx follows VR with a slope of $&slope_a (A) and $&slope_b (B)"
+  quit 1
+end
+if rise_a le 0 or rise_b le 0
+  echo "Error: the bench charge moved top by $&rise_a V (A) and $&rise_b V (B)"
+  quit 1
+end
+
+let total_a    = qbench/rise_a
+let total_b    = qbench/rise_b
+let charge_a   = 1e15*(vq_a - slope_a*vref)*total_a
+let charge_b   = 1e15*(vq_b - slope_b*vref)*total_b
 let total_a_pf = 1e12*total_a
 let total_b_pf = 1e12*total_b
 
