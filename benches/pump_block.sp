@@ -1,106 +1,87 @@
-COTAP pump and capacitor bank, both ranges, electrode untouched and touched
+COTAP pump and capacitor bank, both ranges, with pad cell and comparator
 * ============================================================================
 * pump_block.sp : pump and capacitor bank at one corner
 * ============================================================================
 
-.param period = {1/32768}
-.param half   = {period/2}
-.param edge   = 5n
-.param vref   = 1.5
-.param cpa    = 10p
-.param cpb    = 2.5p
-.param ctop   = 20f
-.param change = {period + period/4}
+.include benches/pump_phases.sp
+
+.param cpa  = 10p
+.param cpb  = 2.5p
+.param ctop = 20f
+.param stop = {4*period}
 
 .csparam period = {period}
+.csparam vref   = {vref}
+.csparam stop   = {stop}
+
+* The pad cell's rppd resistors take the substrate as their third terminal.
+.global sub!
+Vsub  sub!  0  0
 
 * ============================================================================
-* Supplies and phases
+* Converter copies
 * ============================================================================
+* Each copy has its own vr source through 1 kOhm, the kit's analog pad cell
+* between the pump's pad pin (padres) and the panel (bond pad), and the
+* comparator on top with vth through 1 kOhm. ctop is the routing of top to
+* the comparator, as estimated in the top cell.
 
-Vdd  vdd  0  {vdd}
-
-* The clock starts high, so the first phase is a precharge and every node
-* has a DC path at the operating point.
-Vp1    p1_s    0  PULSE({vdd} 0 {half-edge}    {edge} {edge} {half}          {period})
-Vp1b   p1b_s   0  PULSE(0 {vdd} {half-edge}    {edge} {edge} {half}          {period})
-Vp1d   p1d_s   0  PULSE({vdd} 0 {half}         {edge} {edge} {half}          {period})
-Vp1db  p1db_s  0  PULSE(0 {vdd} {half}         {edge} {edge} {half}          {period})
-Vp2    p2_s    0  PULSE(0 {vdd} {half+5*edge}  {edge} {edge} {half-27*edge}  {period})
-Vp2b   p2b_s   0  PULSE({vdd} 0 {half+5*edge}  {edge} {edge} {half-27*edge}  {period})
-Rp1    p1_s    p1    100
-Rp1b   p1b_s   p1b   100
-Rp1d   p1d_s   p1d   100
-Rp1db  p1db_s  p1db  100
-Rp2    p2_s    p2    100
-Rp2b   p2b_s   p2b   100
-
-* Each range starts in the other one and changes in the middle of the
-* second precharge, as the range latch allows.
-Vrnga_a   rnga_a_s   0  PWL(0 0      {change} 0      {change+edge} {vdd})
-Vrngab_a  rngab_a_s  0  PWL(0 {vdd}  {change} {vdd}  {change+edge} 0)
-Vrnga_b   rnga_b_s   0  PWL(0 {vdd}  {change} {vdd}  {change+edge} 0)
-Vrngab_b  rngab_b_s  0  PWL(0 0      {change} 0      {change+edge} {vdd})
-Rrnga_a   rnga_a_s   rnga_a   100
-Rrngab_a  rngab_a_s  rngab_a  100
-Rrnga_b   rnga_b_s   rnga_b   100
-Rrngab_b  rngab_b_s  rngab_b  100
+.subckt pump_copy top electrode vr_s rnga rngab p1 p1b p1d p1db p2 p2b strobe vth_s vdd vddd
+Rvr      vr_s     vr        1k
+Xbank    top bot sec 0 cotap_capbank
+Xpump    top bot sec pad vr p1 p1b p1d p1db p2 p2b p2 p2b rnga rngab vdd 0 cotap_pump
+Ctop     top      0         {ctop}
+Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
+Rpanel   bondpad  electrode 1k
+Rvth     vth_s    vth       1k
+Xcmp     top      vth       strobe dec vdd 0 cotap_comparator
+.ends pump_copy
 
 * ============================================================================
-* Range A, untouched and touched
+* Range A and range B, untouched and touched
 * ============================================================================
 
-Vvr_au     vr_au_s  0      {vref}
-Rvr_au     vr_au_s  vr_au  1k
-Xbank_au   top_au bot_au sec_au cotap_capbank
-Xpump_au   top_au bot_au sec_au pad_au vr_au p1 p1b p1d p1db p2 p2b p2 p2b rnga_a rngab_a vdd 0 cotap_pump
-Ctop_au    top_au        0             {ctop}
-Rpanel_au  pad_au        electrode_au  1k
-Cp_au      electrode_au  0             {cpa}
+Vvr_au  vr_au  0  {vref}
+Vvr_at  vr_at  0  {vref}
+Vvr_bu  vr_bu  0  {vref}
+Vvr_bt  vr_bt  0  {vref}
+Xau  top_au electrode_au vr_au rnga_a rngab_a p1 p1b p1d p1db p2 p2b strobe vth_s vdd vddd pump_copy
+Xat  top_at electrode_at vr_at rnga_a rngab_a p1 p1b p1d p1db p2 p2b strobe vth_s vdd vddd pump_copy
+Xbu  top_bu electrode_bu vr_bu rnga_b rngab_b p1 p1b p1d p1db p2 p2b strobe vth_s vdd vddd pump_copy
+Xbt  top_bt electrode_bt vr_bt rnga_b rngab_b p1 p1b p1d p1db p2 p2b strobe vth_s vdd vddd pump_copy
+Cp_au   electrode_au  0  {cpa}
+Cp_at   electrode_at  0  {2*cpa}
+Cp_bu   electrode_bu  0  {cpb}
+Cp_bt   electrode_bt  0  {2*cpb}
 
-Vvr_at     vr_at_s  0      {vref}
-Rvr_at     vr_at_s  vr_at  1k
-Xbank_at   top_at bot_at sec_at cotap_capbank
-Xpump_at   top_at bot_at sec_at pad_at vr_at p1 p1b p1d p1db p2 p2b p2 p2b rnga_a rngab_a vdd 0 cotap_pump
-Ctop_at    top_at        0             {ctop}
-Rpanel_at  pad_at        electrode_at  1k
-Cp_at      electrode_at  0             {2*cpa}
-
-* ============================================================================
-* Range B, untouched and touched
-* ============================================================================
-
-Vvr_bu     vr_bu_s  0      {vref}
-Rvr_bu     vr_bu_s  vr_bu  1k
-Xbank_bu   top_bu bot_bu sec_bu cotap_capbank
-Xpump_bu   top_bu bot_bu sec_bu pad_bu vr_bu p1 p1b p1d p1db p2 p2b p2 p2b rnga_b rngab_b vdd 0 cotap_pump
-Ctop_bu    top_bu        0             {ctop}
-Rpanel_bu  pad_bu        electrode_bu  1k
-Cp_bu      electrode_bu  0             {cpb}
-
-Vvr_bt     vr_bt_s  0      {vref}
-Rvr_bt     vr_bt_s  vr_bt  1k
-Xbank_bt   top_bt bot_bt sec_bt cotap_capbank
-Xpump_bt   top_bt bot_bt sec_bt pad_bt vr_bt p1 p1b p1d p1db p2 p2b p2 p2b rnga_b rngab_b vdd 0 cotap_pump
-Ctop_bt    top_bt        0             {ctop}
-Rpanel_bt  pad_bt        electrode_bt  1k
-Cp_bt      electrode_bt  0             {2*cpb}
-
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 * ============================================================================
 * Run and figures
 * ============================================================================
 
 .control
-save v(top_au) v(top_at) v(top_bu) v(top_bt) i(vvr_au) i(vvr_at) i(vvr_bu) i(vvr_bt)
-let stop = 4*period
+save v(top_au) v(top_at) v(top_bu) v(top_bt)
+save i(vvr_au) i(vvr_at) i(vvr_bu) i(vvr_bt)
+
+* the kit's antenna diodes of the pad cell and the comparator's inn
+altermod darea  tt = 0
+altermod darea  rs = 0
+altermod dperim tt = 0
+altermod dperim rs = 0
 tran 20n $&stop
 
-* Vx just before p2 starts to open
-let vref  = 1.5
-let early = 2*period - 110n
-let late  = 4*period - 110n
+* A run that stopped early gives no figure.
+let finished = time[length(time) - 1] gt stop - 1e-9
+set finished = "$&finished"
+if $finished = 0
+  echo "Error: the run stopped early"
+  quit 1
+end
+
+* Vx 100 ns before the strobe
+let early = 2*period - 100n
+let late  = 4*period - 100n
 meas tran vx_au_2 find v(top_au) at=$&early
 meas tran vx_at_2 find v(top_at) at=$&early
 meas tran vx_bu_2 find v(top_bu) at=$&early
