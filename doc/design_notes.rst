@@ -246,8 +246,8 @@ as long (section 4).
 =================
 
 The table below splits the untouched Vx error of range B, the worst range,
-with the pad cell in place. The figures come from the budget of the plan and
-from top_b on the extracted bank and comparator with the schematic pump.
+with the pad cell in place. The budget column comes from the plan, and the
+measured column from runs on the extracted pump, bank and comparator.
 
 .. list-table::
    :header-rows: 1
@@ -255,21 +255,34 @@ from top_b on the extracted bank and comparator with the schematic pump.
    * - Contribution
      - Budget
      - Basis
+     - Measured
    * - MIM density, cap corners wcs and bcs
      - 5.3%
      - Vx = 3 x 0.9/1.9 = 1.421 V at bcs
+     - with all below, -5.02% at fast_hot and +4.52% at slow_cold (top_b)
    * - pad cell and pad junctions, less the 0.24 pF compensation
      - 0.5%
      - pad cell 0.2 to 0.27 pF over the swing, 25 fF left against 5 pF
+     - -0.09% at tt (top_b)
    * - charge injection, feedthrough and comparator reset
      - 0.5%
-     - 35 fC on the shared node, reset inside the precharge
+     - 35 fC on the shared node, reset after the decision
+     - 0.21 to 0.39 fC over the corners (pump_charge)
    * - settling and leakage
      - 0.2%
      - 20 time constants a phase, pad cell leakage at 85 C
+     - 0.23% at fast_hot from the pad cell's diodes
    * - margin
      - 1.5%
      -
+     - 2.98% left at fast_hot
+
+The leakage figure is the difference between top_b at fast_hot as committed
+(-5.02%) and the same run with the breakdown branch of the kit's antenna
+diode models moved out of range (bv of darea and dperim at 1000 V by
+altermod, -4.79%), a run made outside the committed benches. The kit fits
+the diodes' reverse current with that branch, so the committed benches keep
+it.
 
 3 Crossings
 ===========
@@ -279,9 +292,11 @@ outside CI, at the crossings of the specification's ranges. slow_cold is ss
 at 3.0 V and -40 C with wcs passives. fast_hot_low is ff at 3.0 V and 85 C
 with bcs passives. slow_bcs is ss at -40 C with bcs passives, and fast_wcs is
 ff at 85 C with wcs passives, each at 3.0 V (low) and 3.6 V (high). The
-comparator and the bank are extracted, the clock generator and the level
-shifters are schematic. Every run finished, and every figure below meets its
-row. The table below gives the results.
+pump, the bank and the comparator are extracted, and the clock generator,
+the level shifters and the pad cell are schematic. Every run finished, and
+every figure below meets its row. pump_block has no row of its own, and its
+untouched errors stay inside the 8% of the whole-circuit rows. The table
+below gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -292,42 +307,49 @@ row. The table below gives the results.
      - bank A, B (capbank_block)
      - resolve at 50 mV (resolve)
      - kickback (comparator_block)
+     - untouched error A, B (pump_block)
    * - slow_cold
      - 94, 59 ns
      - 0.03 nA
      - 11.35, 3.04 pF
      - 9.72 ns
      - 1.4 mV
+     - +5.00, +4.72%
    * - fast_hot_low
      - 86, 94 ns
      - 3.5 nA
      - 9.32, 2.50 pF
      - 10.85 ns
      - 1.6 mV
+     - -4.80, -4.99%
    * - slow_bcs_low
      - 83, 51 ns
      - 0.03 nA
      - 9.32, 2.50 pF
      - 9.72 ns
      - 1.5 mV
+     - -4.83, -5.04%
    * - slow_bcs_high
      - 64, 47 ns
      - 0.04 nA
      - 9.32, 2.50 pF
      - 7.09 ns
      - 2.8 mV
+     - -4.80, -4.93%
    * - fast_wcs_low
      - 85, 120 ns
      - 3.5 nA
      - 11.36, 3.04 pF
      - 10.85 ns
      - 1.5 mV
+     - +5.03, +4.74%
    * - fast_wcs_high
      - 73, 98 ns
      - 5.6 nA
      - 11.36, 3.04 pF
      - 8.34 ns
      - 2.7 mV
+     - +5.06, +4.88%
 
 The vddd_off runs at the three slow crossings printed their current, but
 signoff held the figure as not measured, since a value of 4e-5 uA looked to

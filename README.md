@@ -23,25 +23,40 @@ which is 1.5 V untouched and 1.0 V when a touch doubles Cp. A StrongARM comparat
 
 The debounce is not built yet, so rst_n and touch are not connected inside the top cell.
 
+The pump switches, the capacitor bank and the comparator are drawn in Magic from the kit's device generators (layout/), and every whole-circuit bench simulates their extraction. The clock generator and the level shifters are simulated from their schematics. The electrode pin sits on the kit's analog pad cell (sg13g2_IOPadAnalog) in every whole-circuit and power bench, and a 0.24 pF MIM beside the bank compensates its capacitance.
+
 ## 1 Results
 
-Every figure below comes from the schematic netlists of spice/ with the estimated wire loads of spice/cotap.spice, simulated by `signoff sim signoff/cotap.toml BENCH --corner CORNER` (runs top_a, top_b, power_a, power_b and offset). The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The table below lists the specification's figures.
+The figures below come from `signoff run signoff/cotap.toml`, which simulates the extracted pump, bank and comparator with the schematic clock generator, level shifters and wire loads of the routing between blocks, at reltol 1e-5. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do; the power at the other corners comes from `signoff sim signoff/cotap.toml power_a --corner CORNER` (and power_b) on the same netlist. The offset at slow_cold and fast_hot comes from 30 mismatch samples of the extracted comparator run from decks outside the sign-off command, which takes its 30 samples at tt. The table below lists the specification's figures.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
+| Figure | Limit | tt | slow_cold | fast_hot | Run, source |
 |---|---|---|---|---|---|
-| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, schematic |
-| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, schematic |
-| Vx separation, range A | >= 0.40 V | 0.497 V | 0.504 V | 0.487 V | top_a, schematic |
-| Vx separation, range B | >= 0.40 V | 0.492 V | 0.499 V | 0.481 V | top_b, schematic |
-| untouched Vx error, range A | +-8 % | -0.22 % | +4.52 % | -5.47 % | top_a, schematic |
-| untouched Vx error, range B | +-8 % | -0.73 % | +4.09 % | -6.08 % | top_b, schematic |
-| lowest voltage of top, range A | >= -0.3 V | 0.646 V | 0.697 V | 0.601 V | top_a, schematic |
-| lowest voltage of top, range B | >= -0.3 V | 0.662 V | 0.714 V | 0.616 V | top_b, schematic |
-| comparator offset, 3 sigma about the mean of 30 samples | +-30 mV | -9.21 mV, +8.17 mV | | | offset, schematic |
-| total power, range A, touched | <= 4.5 uW at tt | 2.25 uW | 2.30 uW | 2.24 uW | power_a, schematic |
-| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 0.79 uW | 0.74 uW | 0.88 uW | power_b, schematic |
+| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, extracted |
+| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, extracted |
+| Vx separation, range A | >= 0.40 V | 0.490 V | 0.496 V | 0.481 V | top_a, extracted |
+| Vx separation, range B | >= 0.40 V | 0.462 V | 0.468 V | 0.454 V | top_b, extracted |
+| untouched Vx error, range A | +-8 % | +0.29 % | +4.95 % | -4.81 % | top_a, extracted |
+| untouched Vx error, range B | +-8 % | -0.09 % | +4.52 % | -5.02 % | top_b, extracted |
+| lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted |
+| lowest voltage of top, range B | >= -0.3 V | 0.716 V | 0.759 V | 0.681 V | top_b, extracted |
+| comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.98 mV | -7.25 mV, +6.87 mV | -7.95 mV, +9.55 mV | offset, extracted comparator |
+| total power, range A, touched | <= 4.5 uW at tt | 2.38 uW | 2.42 uW | 2.40 uW | power_a, extracted |
+| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 0.90 uW | 0.84 uW | 1.03 uW | power_b, extracted |
 
-The specification holds the decision, separation, untouched Vx and offset rows on the extracted core. The pump, capacitor bank and comparator are not drawn yet, so these figures are schematic figures, and the rows stay open until the extracted netlists take their place.
+signoff prints these rows as met on the schematic, because the clock generator, the level shifters and the pad cell have no drawn layout. The core that the specification holds on its extraction (pump, bank and comparator) is extracted in every run.
+
+The project's own rows hold the repairs of the first review at every corner. The table below gives their figures from the same sign-off run.
+
+| Figure | Row | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| vdd current with vddd at 0 V | <= 1 uA | 0.1 nA | 0.03 nA | 5.6 nA | vddd_off |
+| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off |
+| strobe pulse from the rising clk edge | >= 30 ns | 81 ns | 94 ns | 62 ns | clockgen |
+| strobe fall before p2 opens | >= 20 ns | 74 ns | 59 ns | 88 ns | clockgen |
+| charge left on the shared node, range B | +-35 fC | 0.26 fC | 0.21 fC | 0.39 fC | pump_charge (cotap_pump.toml) |
+| LU.b and wide-line spacing violations, drawn blocks | 0 | 0 | | | rules |
+
+`make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.27 pF (range A) and 3.62 pF (range B) at tt, between 12.83 and 15.74 pF and between 3.26 and 4.03 pF over the corners (design notes, section 5).
 
 ## 2 Sign-off
 
@@ -49,14 +64,20 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## 3 Use
 
-The table below lists the two commands.
+The table below lists the commands.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply |
-| `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' |
+| `make layout` | runs the Magic script of each drawn block into build/layout/ |
+| `make pictures` | renders each drawn block into build/doc/ with KLayout |
+| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, once and outside CI |
+| `make test` | builds the layouts, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' |
 
-Both need ngspice, tclsh, make, the IHP SG13G2 kit under PDK_ROOT and `signoff`. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
+They need ngspice, Magic, tclsh, make, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
+
+Every bench that holds the kit's antenna diode (the pad cell and the comparator's inn carry one) sets the transit time and series resistance of its darea and dperim models to zero with altermod, since the diode is only reverse biased here and both stopped runs (design notes 1.10).
 
 ## 4 Files
 
@@ -64,8 +85,9 @@ The table below lists the folders.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top cell cotap with the estimated wire loads |
+| spice/ | one subcircuit a block, and the top cell cotap with the wire loads of the routing between blocks |
+| layout/ | one Magic script a drawn block, the rule script (LU.b and wide-line spacing) and the picture script |
 | benches/ | ngspice decks of the sign-off benches and of the block benches, and figures.tcl, which reads the top and power tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | tests of the project's own measurements, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the pictures of the drawn blocks |
