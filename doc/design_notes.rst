@@ -242,6 +242,30 @@ power runs keep every decision and finish with the strobe of 1.13, the kit's
 antenna diode as in 1.10 and the drawn pump. The runs take about four times
 as long (section 4).
 
+1.21 Pad cell outside the pump's configuration
+----------------------------------------------
+
+signoff/cotap_pump.toml is of kind analog, and there signoff simulates every
+sg13g2 cell from a layout and looks for it among the standard cells only, so
+the kit's pad cell can't come in from its schematic as it does in
+signoff/cotap.toml. Taking it from the kit's I/O GDS made signoff check and
+extract the pad cell as a drawn cell of the block, and its extraction moved
+the untouched error of range B at tt from +0.09% to -4.7%. pump_block, which
+carries the pad cell on every pad pin, runs from benches/crossings.toml at
+the three corners and at the crossings (section 3), and the row of the
+pump's configuration comes from pump_charge, which has no pad cell.
+
+1.22 Resolution of the charge-left measure
+------------------------------------------
+
+pump_charge finds the charge left on the shared node from a straight line
+through two runs 0.1 V apart in VR, which magnifies an error in Vx about 15
+times. Around ideal switches at reltol 1e-5 a known 12 fC in range A came
+out 2.2% off, on a 20 pF node. The tests put 30 fC on range A and hold 2%,
+and in range B on 5 pF the same error is about 1 fC against the 35 fC of the
+budget. The figure counts only the charge that does not scale with VR, since
+a part that scales with VR acts as a capacitance and shows in the Vx error.
+
 2 Accuracy budget
 =================
 
@@ -432,3 +456,16 @@ the decision must flip as well. The design value is 1.5 C (15 pF and
 
 The spread follows the MIM corners, since VTH is a fixed voltage and Vx
 scales with C against the electrode.
+
+6 Antenna check
+===============
+
+The kit's KLayout antenna deck is not part of the sign-off DRC. It was run
+once on the GDS of each drawn block from `make layout`, flat, on one thread
+and with an absolute report path (1.16). It reported no violation on
+cotap_pump, cotap_capbank or cotap_comparator, in any of its 31 rule
+categories. With the link from inn to its antenna diode left out of a copy
+of the comparator script, the same deck reported four Ant.b violations on
+TopMetal1 and TopMetal2, so it sees the vth decoupling on the inn gates. The
+deck sees each block alone, and the wiring of the level above to the gate
+pins must be checked there.

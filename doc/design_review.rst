@@ -147,7 +147,8 @@ that covers it. A run that comes with a part not built yet is named as such.
      - The 3.8 pF vth MIM gave inn an antenna ratio near 300 against 200.
      - serious at tape-out
      - An antenna diode on inn inside cotap_comparator.
-     - The kit's antenna deck run once on each drawn block (design notes 4).
+     - The kit's antenna deck run once on each drawn block, no violation
+       (design notes, section 6).
    * - L-6
      - The comparator reset 10 ns into the share phase and left about 30 to
        43 fC on the shared node.
