@@ -79,6 +79,23 @@ if $finished = 0
   quit 1
 end
 
+* top at the end of the last precharge
+let precharged = 3.5*period - 20n
+meas tran pre_au find v(top_au) at=$&precharged
+meas tran pre_at find v(top_at) at=$&precharged
+meas tran pre_bu find v(top_bu) at=$&precharged
+meas tran pre_bt find v(top_bt) at=$&precharged
+let miss = vector(4)
+let miss[0] = abs(pre_au - vref)
+let miss[1] = abs(pre_at - vref)
+let miss[2] = abs(pre_bu - vref)
+let miss[3] = abs(pre_bt - vref)
+let precharge_miss = vecmax(miss)
+if precharge_miss gt 1e-3
+  echo "Error: top missed VR by $&precharge_miss V at the end of the precharge"
+  quit 1
+end
+
 * Vx 100 ns before the strobe
 let early = 2*period - 100n
 let late  = 4*period - 100n
