@@ -270,8 +270,10 @@ a part that scales with VR acts as a capacitance and shows in the Vx error.
 =================
 
 The table below splits the untouched Vx error of range B, the worst range,
-with the pad cell in place. The budget column comes from the plan, and the
-measured column from runs on the extracted pump, bank and comparator.
+with the pad cell in place. The budget column comes from the plan. The measured
+column comes from top_b on the extracted pump, bank and comparator, and
+from pump_charge on the extracted pump with the schematic bank and
+comparator.
 
 .. list-table::
    :header-rows: 1

@@ -45,16 +45,16 @@ The figures below come from `signoff run signoff/cotap.toml`, which simulates th
 
 signoff prints these rows as met on the schematic, because the clock generator, the level shifters and the pad cell have no drawn layout. The core that the specification holds on its extraction (pump, bank and comparator) is extracted in every run.
 
-The project's own rows hold the repairs of the first review at every corner. The table below gives their figures from the same sign-off run.
+The project's own rows hold the repairs of the first review at every corner. The table below gives their figures from the same sign-off run, apart from the charge left on the shared node, which comes from `signoff run signoff/cotap_pump.toml`.
 
 | Figure | Row | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| vdd current with vddd at 0 V | <= 1 uA | 0.1 nA | 0.03 nA | 5.6 nA | vddd_off |
-| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off |
-| strobe pulse from the rising clk edge | >= 30 ns | 81 ns | 94 ns | 62 ns | clockgen |
-| strobe fall before p2 opens | >= 20 ns | 74 ns | 59 ns | 88 ns | clockgen |
-| charge left on the shared node, range B | +-35 fC | 0.26 fC | 0.21 fC | 0.39 fC | pump_charge (cotap_pump.toml) |
-| LU.b and wide-line spacing violations, drawn blocks | 0 | 0 | | | rules |
+| vdd current with vddd at 0 V | <= 1 uA | 0.1 nA | 0.03 nA | 5.6 nA | vddd_off, extracted |
+| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off, extracted |
+| strobe pulse from the rising clk edge | >= 30 ns | 81 ns | 94 ns | 62 ns | clockgen, schematic |
+| strobe fall before p2 opens | >= 20 ns | 74 ns | 59 ns | 88 ns | clockgen, schematic |
+| charge left on the shared node, range B | +-35 fC | 0.26 fC | 0.21 fC | 0.39 fC | pump_charge of cotap_pump.toml, extracted pump with schematic bank and comparator |
+| LU.b and wide-line spacing violations, drawn blocks | 0 | 0 | | | rules, drawn GDS |
 
 `make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.27 pF (range A) and 3.62 pF (range B) at tt, between 12.83 and 15.74 pF and between 3.26 and 4.03 pF over the corners (design notes, section 5).
 
