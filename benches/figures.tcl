@@ -2,8 +2,9 @@
 # figures.tcl : figures of the whole-circuit and power benches
 # =============================================================================
 #
-# Run after a bench as `tclsh benches/figures.tcl top C CP` or
-# `tclsh benches/figures.tcl power`. The bench writes its table with
+# Run after a bench as `tclsh benches/figures.tcl top C CP`,
+# `tclsh benches/figures.tcl range` or `tclsh benches/figures.tcl power`.
+# The bench writes its table with
 # wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
 # ends the script with an error before a single figure is printed.
 
@@ -16,6 +17,15 @@ namespace eval figures {
     # The first decision after each step (2 and 8) and the last one before it
     # (1 and 7) are among them.
     variable judged {1 0  2 1  3 1  4 1  6 1  7 1  8 0  9 0  11 0  12 0}
+
+    # samples at which the debounced flag changes, and its level after them
+    variable flag {5.5 1  11.5 0}
+
+    # The range bench reads its 10 pF electrode in range B from 1.25T to
+    # 6.75T. The debounce skips the samples at 2.5T and 7.5T after the
+    # changes, so the flag follows one sample later than the decisions allow.
+    variable range_judged {1 0  2 1  3 1  4 1  5 1  6 1  7 1  8 0  9 0  10 0  11 0}
+    variable range_flag   {6.5 1  11.5 0}
 }
 
 # -----------------------------------------------------------------------------
@@ -158,12 +168,9 @@ proc figures::level {value vddd} {
 # -----------------------------------------------------------------------------
 
 # Decisions are taken at kT and read a quarter period later, before the
-# debounce samples them and before the run ends at 12.3T.
-proc figures::top {table capacitance panel} {
+# debounce samples them and before the run ends.
+proc figures::decisions {table judged} {
     variable period
-    variable vr
-    variable read_early
-    variable judged
 
     set result {}
     set right 0
@@ -175,18 +182,49 @@ proc figures::top {table capacitance panel} {
             incr right
         }
     }
+    lappend result raw_right $right
+    return $result
+}
+
+proc figures::top {table capacitance panel} {
+    variable period
+    variable vr
+    variable read_early
+    variable judged
+
+    set result [decisions $table $judged]
 
     set untouched [value_at $table top [expr {12 * $period - $read_early}]]
     set touched [value_at $table top [expr {6 * $period - $read_early}]]
     set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
 
-    lappend result raw_right $right
     lappend result vx_untouched [format %.5f $untouched]
     lappend result vx_touched [format %.5f $touched]
     lappend result vx_separation [format %.5f [expr {$untouched - $touched}]]
     lappend result vx_untouched_error_pct \
         [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
     lappend result top_min_v [format %.5f [minimum $table top]]
+    return $result
+}
+
+# touch is read a quarter period before and after each sample of the flag,
+# between the samples around it.
+proc figures::touch {table flag} {
+    variable period
+
+    set result {}
+    set right 0
+    foreach {sample after} $flag {
+        foreach {offset expected} [list -0.25 [expr {1 - $after}] 0.25 $after] {
+            set t [expr {($sample + $offset) * $period}]
+            set touch [level [value_at $table touch $t] [value_at $table vddd $t]]
+            lappend result [format touch_%04d [expr {round(100 * ($sample + $offset))}]] $touch
+            if {$touch eq $expected} {
+                incr right
+            }
+        }
+    }
+    lappend result touch_right $right
     return $result
 }
 
@@ -224,14 +262,20 @@ proc figures::main {arguments} {
                     error "'$value' is no capacitance in farads"
                 }
             }
-            set result [top [read_table [file join $env(SIGNOFF_DIR) top.dat]] \
-                $capacitance $panel]
+            set table [read_table [file join $env(SIGNOFF_DIR) top.dat]]
+            set result [concat [top $table $capacitance $panel] \
+                [touch $table $figures::flag]]
+        }
+        range {
+            set table [read_table [file join $env(SIGNOFF_DIR) range.dat]]
+            set result [concat [decisions $table $figures::range_judged] \
+                [touch $table $figures::range_flag]]
         }
         power {
             set result [power [read_table [file join $env(SIGNOFF_DIR) power.dat]]]
         }
         default {
-            error "usage: figures.tcl top C CP | power"
+            error "usage: figures.tcl top C CP | range | power"
         }
     }
     foreach {name value} $result {

@@ -47,6 +47,63 @@ test top-inverted {raw of the wrong sign scores no decision} -body {
     list $status [regexp -line {^raw_right = 0$} $output]
 } -result {0 1}
 
+# -----------------------------------------------------------------------------
+# Debounced flag
+# -----------------------------------------------------------------------------
+
+test touch-right {known answer: the flag rises at 5.5T and falls at 11.5T} -body {
+    lassign [run_script top_right.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^touch_right = 4$} $output] \
+        [regexp -line {^touch_0525 = 0$} $output] [regexp -line {^touch_0575 = 1$} $output] \
+        [regexp -line {^touch_1125 = 1$} $output] [regexp -line {^touch_1175 = 0$} $output]
+} -result {0 1 1 1 1 1}
+
+test touch-inverted {a flag of the wrong sign scores no check} -body {
+    lassign [run_script top_inverted.dat top.dat top 10e-12 10e-12] status output
+    list $status [regexp -line {^touch_right = 0$} $output]
+} -result {0 1}
+
+proc figures::touch_top {table} {
+    return [figures::touch $table $figures::flag]
+}
+
+proc flag_rows {rise fall} {
+    set period [expr {1.0 / 32768}]
+    set rows {{0 1.2 0}}
+    foreach {t before after} [list $rise 0 1.2 $fall 1.2 0] {
+        set edge [expr {$t * $period}]
+        lappend rows [list [expr {$edge - 1e-9}] 1.2 $before] [list $edge 1.2 $after]
+    }
+    lappend rows {380e-6 1.2 0}
+    return [table {time vddd touch} $rows]
+}
+
+test touch-early {a flag set one sample early fails its check before 5.5T} -body {
+    dict get [figures::touch_top [flag_rows 4.5 11.5]] touch_right
+} -result 3
+
+test touch-late {a flag set one sample late fails its check after 5.5T} -body {
+    dict get [figures::touch_top [flag_rows 6.5 11.5]] touch_right
+} -result 3
+
+test touch-clear-early {a flag cleared one sample early fails its check before 11.5T} -body {
+    dict get [figures::touch_top [flag_rows 5.5 10.5]] touch_right
+} -result 3
+
+test touch-clear-late {a flag that never clears fails its check after 11.5T} -body {
+    dict get [figures::touch_top [flag_rows 5.5 13.0]] touch_right
+} -result 3
+
+test touch-mid-level {a flag at half vddd is no level} -body {
+    set rows {{0 1.2 0.6} {380e-6 1.2 0.6}}
+    set result [figures::touch_top [table {time vddd touch} $rows]]
+    list [dict get $result touch_0575] [dict get $result touch_right]
+} -result {x 0}
+
+test touch-missing-column {a table without touch fails} -body {
+    figures::touch_top [table {time raw vddd top} {{0 0 1.2 1.5} {380e-6 0 1.2 1.5}}]
+} -returnCodes error -result {the table has no column touch}
+
 test top-ideal-ratio {the ideal Vx follows C and Cp, not their sum alone} -body {
     # 2.5 pF against 5 pF gives 1.0 V; 1.47 V is then 47% high
     lassign [run_script top_right.dat top.dat top 2.5e-12 5e-12] status output
@@ -81,6 +138,29 @@ test top-minimum-late {the lowest top voltage is found late in the run} -body {
     set rows {{0 0 1.2 -0.05} {1e-6 0 1.2 1.5} {200e-6 0 1.2 -0.20} {380e-6 0 1.2 1.5}}
     dict get [figures::top [table {time raw vddd top} $rows] 10e-12 10e-12] top_min_v
 } -result -0.20000
+
+# -----------------------------------------------------------------------------
+# Range changes
+# -----------------------------------------------------------------------------
+
+test range-right {known answer: 11 decisions and the flag one sample after them} -body {
+    lassign [run_script range_right.dat range.dat range] status output
+    list $status [regexp -line {^raw_right = 11$} $output] \
+        [regexp -line {^touch_right = 4$} $output] [regexp -line {^touch_0625 = 0$} $output]
+} -result {0 1 1 1}
+
+test range-no-skip {a flag that counts the sample after the change sets early} -body {
+    set period [expr {1.0 / 32768}]
+    set rows [list {0 0 0 1.2} [list [expr {5.5 * $period}] 1.2 1.2 1.2] {380e-6 0 0 1.2}]
+    set result [figures::touch [table {time raw touch vddd} $rows] $figures::range_flag]
+    # it also never clears, so two of the four checks fail
+    list [dict get $result touch_0625] [dict get $result touch_right]
+} -result {1 2}
+
+test range-missing {no range table: the script fails and prints no figure} -body {
+    lassign [run_script "" range.dat range] status output
+    list $status [regexp -line {^\w+ = } $output]
+} -result {1 0}
 
 # -----------------------------------------------------------------------------
 # Power
