@@ -81,8 +81,11 @@ module cotap_model #(
         q_sel     = range_held ? q_a     : q_b;
     end
 
-    function automatic real shared(input real electrode);
-        return (q_share + c_sel * vr) / (c_sel + c_top_sel + c_pad + electrode);
+    // Every variable is an argument, because a continuous assignment
+    // evaluates a function again only when one of its arguments changes.
+    function automatic real shared(input real charge, input real bank, input real top,
+                                   input real reference, input real electrode);
+        return (charge + bank * reference) / (bank + top + c_pad + electrode);
     endfunction
 
     always @(negedge clk) begin
@@ -97,11 +100,12 @@ module cotap_model #(
     always @(cp)
         if (sharing) begin
             if (cp < cp_share)
-                q_share = q_share - (cp_share - cp) * shared(cp_share);
+                q_share = q_share - (cp_share - cp)
+                          * shared(q_share, c_sel, c_top_sel, vr, cp_share);
             cp_share = cp;
         end
 
-    assign vx = sharing ? shared(cp_share) : vr;
+    assign vx = sharing ? shared(q_share, c_sel, c_top_sel, vr, cp_share) : vr;
 
     // -------------------------------------------------------------------------
     // Decision at the rising clk edge, held until the next one
