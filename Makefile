@@ -6,12 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 
-.PHONY: sim layout pictures sweep crossings test
+.PHONY: sim logic layout pictures sweep crossings test
 
 # whole circuit and power at the typical corner
 sim:
 	signoff sim signoff/cotap.toml top_a --corner tt
 	signoff sim signoff/cotap.toml power_a --corner tt
+
+# Icarus benches of the debounce around the model
+logic:
+	signoff sim signoff/cotap.toml logic
 
 # drawn blocks, one Magic script each
 layout: $(LAYOUTS)

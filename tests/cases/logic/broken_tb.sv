@@ -1,0 +1,9 @@
+// =============================================================================
+// broken_tb.sv : a bench that does not compile
+// =============================================================================
+
+module broken_tb;
+    initial begin
+        $display("failures = 0")
+    end
+endmodule

@@ -69,6 +69,7 @@ The table below lists the commands.
 | Command | What it does |
 |---|---|
 | `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply |
+| `make logic` | runs the Icarus benches of the debounce around the model and prints failures and unknown_outputs |
 | `make layout` | runs the Magic script of each drawn block into build/layout/ |
 | `make pictures` | renders each drawn block into build/doc/ with KLayout |
 | `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold |
