@@ -112,7 +112,8 @@ module logic_tb;
     //          H  clock held high for STOP periods, range toggled halfway
     //          S  range toggled in the share
     //          R  reset pulse in the share
-    //   raw    0, 1, x, or - where the decision used the old capacitor
+    //   raw    0, 1 or x; a change in the share leaves the next decision on
+    //          the old capacitor
     task automatic period_step(input byte code, input byte event_code,
                                input byte raw_code, input byte touch_code);
         cp = (code - "0") * UNIT;
@@ -155,8 +156,7 @@ module logic_tb;
         case (raw_code)
             "0": check("raw", raw, 1'b0, case_name, step);
             "1": check("raw", raw, 1'b1, case_name, step);
-            "x": check("raw", raw, 1'bx, case_name, step);
-            default: ;
+            default: check("raw", raw, 1'bx, case_name, step);
         endcase
 
         due      = touch_code == "1" ? 1'b1 : 1'b0;
@@ -189,7 +189,7 @@ module logic_tb;
         if (events.len() != electrode.len() || raws.len() != electrode.len()
                 || flags.len() != electrode.len() || electrode.len() == 0
                 || !only_of(electrode, "1248") || !only_of(events, ".PFHSR")
-                || !only_of(raws, "01x-") || !only_of(flags, "01")) begin
+                || !only_of(raws, "01x") || !only_of(flags, "01")) begin
             failures++;
             $display("FAIL %s: malformed case", name);
             return;
@@ -230,9 +230,9 @@ module logic_tb;
                                                "88888884444",  "..R........",  "11111110000",  "00000011110");
 
         run_case("precharge, A to B, 10 pF",   "44444444",     "..P.....",     "00111111",     "00000011");
-        run_case("share, B to A, 10 pF",       "4444444",      ".S.....",      "1-00000",      "1111100");
+        run_case("share, B to A, 10 pF",       "4444444",      ".S.....",      "1100000",      "1111100");
         run_case("share, A to B, during a count",
-                                               "88888888",     "..S.....",     "11-11111",     "00000011");
+                                               "88888888",     "..S.....",     "11111111",     "00000011");
         run_case("reset while touched, range B",
                                                "88888",        ".R...",        "11111",        "10001");
         run_case("reset in a count, range B",  "11112222222",  "......R....",  "00001111111",  "11100000011");
@@ -249,7 +249,7 @@ module logic_tb;
         run_case("precharge, A to B, during a count",
                                                "88888888",     "..P.....",     "11111111",     "00000011");
         run_case("share, B to A, during a count",
-                                               "11111111",     "..S.....",     "00-00000",     "11111100");
+                                               "11111111",     "..S.....",     "00000000",     "11111100");
         run_case("precharge, A to B, after the fourth",
                                                "88888",        "....P",        "11111",        "00011");
         run_case("clock stopped, B to A, after the fourth",

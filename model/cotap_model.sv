@@ -63,16 +63,19 @@ module cotap_model #(
     // leave, is shared with the pad side and the electrode:
     //   C (vx - vr) + (c_top + c_pad + cp) vx = (C + c_top) vr_p1 + q
     real  c_sel, c_top_sel, q_sel;
+    real  c_share, c_top_share;
     real  q_share;
     real  cp_share;
     logic sharing;
     logic settled;
 
     initial begin
-        sharing  = 1'b0;
-        settled  = 1'b0;
-        q_share  = 0.0;
-        cp_share = 0.0;
+        sharing     = 1'b0;
+        settled     = 1'b0;
+        c_share     = 0.0;
+        c_top_share = 0.0;
+        q_share     = 0.0;
+        cp_share    = 0.0;
     end
 
     always @* begin
@@ -88,12 +91,16 @@ module cotap_model #(
         return (charge + bank * reference) / (bank + top + c_pad + electrode);
     endfunction
 
+    // The bank of the share is held apart from the latch, which opens at the
+    // rising clk edge that takes the decision.
     always @(negedge clk) begin
-        settled  = range_held !== 1'bx
-                   && ($realtime - precharge_from) * 1.0e-9 >= t_settle;
-        q_share  = (c_sel + c_top_sel) * vr + q_sel;
-        cp_share = cp;
-        sharing  = 1'b1;
+        settled     = range_held !== 1'bx
+                      && ($realtime - precharge_from) * 1.0e-9 >= t_settle;
+        c_share     = c_sel;
+        c_top_share = c_top_sel;
+        q_share     = (c_sel + c_top_sel) * vr + q_sel;
+        cp_share    = cp;
+        sharing     = 1'b1;
     end
 
     // A finger that joins brings no charge. One that leaves takes its share.
@@ -101,11 +108,11 @@ module cotap_model #(
         if (sharing) begin
             if (cp < cp_share)
                 q_share = q_share - (cp_share - cp)
-                          * shared(q_share, c_sel, c_top_sel, vr, cp_share);
+                          * shared(q_share, c_share, c_top_share, vr, cp_share);
             cp_share = cp;
         end
 
-    assign vx = sharing ? shared(q_share, c_sel, c_top_sel, vr, cp_share) : vr;
+    assign vx = sharing ? shared(q_share, c_share, c_top_share, vr, cp_share) : vr;
 
     // -------------------------------------------------------------------------
     // Decision at the rising clk edge, held until the next one
