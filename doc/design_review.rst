@@ -37,8 +37,14 @@ that covers it. A run that comes with a part not built yet is named as such.
        range_a, restarts its count and skips decisions that the change did
        not reach.
      - The range latch is in cotap_clockgen and is rewritten in the first
-       precharge of top_a and top_b (R-1). The logic bench that changes range
-       in each half-period comes with the debounce, which is not built yet.
+       precharge of top_a and top_b (R-1). The logic bench (logic_bench)
+       changes range in the precharge, in the share, 5 ns before a falling
+       edge and with the clock stopped high, in both directions, against the
+       model with the debounce RTL. The whole-circuit bench top_range, with
+       the routed debounce on transistors, changes range in mid precharge
+       and in mid share and judges eleven decisions and the flag after each
+       change (range_change_decisions, range_change_touch) at every
+       corner.
    * - DR-2
      - With a clocked range register and a clock that starts high, the first
        share runs with whatever range the operating point gave.
@@ -52,8 +58,9 @@ that covers it. A run that comes with a part not built yet is named as such.
      - serious
      - Touch window from 1.25T to 7.25T (L-2). Touch then rises at the 5.5T
        sample and falls at the 11.5T sample, inside the 12.3T run.
-     - The window is in top_a and top_b. The flag itself is judged once the
-       debounce netlist is in the whole-circuit run (R-2), not built yet.
+     - The window is in top_a and top_b, which run the routed debounce on
+       transistors and judge the flag before and after the samples at 5.5T
+       and 11.5T (touch_a, touch_b) at every corner.
    * - DR-4
      - Rows held on the extracted core could be judged only on schematics,
        and a fault in a drawn block's schematic would no longer change what
@@ -61,8 +68,11 @@ that covers it. A run that comes with a part not built yet is named as such.
      - serious
      - A drawn block gets its layout key, so every bench simulates its
        extraction. Faults patch files that stay simulated.
-     - The bottom-plate fault patches the top netlist (faults check of
-       cotap). The layout keys come with the drawn blocks, not built yet.
+     - The pump, the bank and the comparator have their layout keys in
+       signoff/cotap.toml, so every bench simulates their extraction. The
+       bottom-plate fault (function_typical) and the pad wire fault
+       (model_vx_agreement) patch the top netlist, and each drawn block's
+       configuration catches a layout slip in its LVS.
    * - DR-5
      - Kickback of the input gates moves a vth that is fed through 1 kOhm by
        about 0.2 V, an offset of 15 to 50 mV toward touched.
@@ -107,8 +117,9 @@ that covers it. A run that comes with a part not built yet is named as such.
      - serious
      - A figure touch_right in top_a and top_b, checking the level before and
        after the samples at 5.5T and 11.5T, with binding rows at every corner.
-     - Not built yet. The debounce netlist is not in the whole-circuit run,
-       so touch_right stands in the pending list.
+     - touch_right of top_a and top_b, held by the rows touch_a and touch_b
+       at every corner, with the routed debounce netlist in the
+       whole-circuit run.
    * - L-1
      - Whole-circuit runs stopped with 'timestep too small' at a p2 edge, and
        with the kit's pad cell on pad every run stopped.
