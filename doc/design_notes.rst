@@ -266,6 +266,27 @@ and in range B on 5 pF the same error is about 1 fC against the 35 fC of the
 budget. The figure counts only the charge that does not scale with VR, since
 a part that scales with VR acts as a capacitance and shows in the Vx error.
 
+1.23 Model Vx frozen after a range change
+-----------------------------------------
+
+The first model computed Vx in a function that read the selected bank from
+module variables, and a continuous assignment evaluates such a function
+again only when one of its arguments changes. After a range change with
+the electrode unchanged Vx kept the old range's value (1.478 V in range B
+on a 10 pF electrode, where 0.61 V is right), and 28 checks of the logic
+bench failed. Every input of the function is now an argument.
+
+1.24 Decision racing the range latch in the model
+-------------------------------------------------
+
+The model's range latch opens at the rising clk edge, which is also the
+edge of the decision. With a range change in the share phase, the decision
+then depended on which of the two processes Icarus ran first. In the
+circuit the latch opens with p1, after the comparator has decided. The
+model now holds the bank of the share from the falling edge, so the
+decision always uses the capacitor that the share used, and the logic bench
+checks that decision as well.
+
 2 Accuracy budget
 =================
 
@@ -471,3 +492,75 @@ of the comparator script, the same deck reported four Ant.b violations on
 TopMetal1 and TopMetal2, so it sees the vth decoupling on the inn gates. The
 deck sees each block alone, and the wiring of the level above to the gate
 pins must be checked there.
+
+7 Real-number model
+===================
+
+The model (model/cotap_model.sv) shares the charge of the precharge with the
+pad side and the electrode at every falling clk edge:
+
+    Vx = ((C + c_top) VR + q + C VR) / (C + c_top + c_pad + Cp)
+
+The model bench (benches/model.tcl) takes the parameters from block runs at
+the corner. An AC run of the bank alone gives C in each range, and an AC
+run of the pump with every switch open and the kit's pad cell gives c_pad
+at 1.25 V. A transient run of six copies of the extracted pump, bank and
+comparator, each with the pad cell and a 1 kOhm panel, gives Vx at 0.5 C,
+1.5 C and 3 C, and a straight line through 1/Vx against Cp gives the
+numerator and the denominator above. c_top and q are what that line leaves
+after C and c_pad. The comparator's trip point comes from the offset bench
+without mismatch. The model is then run in Icarus and compared with two
+whole-circuit runs of two periods, one in each range, at C (decision at T)
+and 2 C (decision at 2T). The table below gives the parameters and the
+agreement from `signoff sim signoff/cotap.toml model` at each corner, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C, range A
+     - 10.337 pF
+     - 11.354 pF
+     - 9.320 pF
+   * - C, range B
+     - 2.771 pF
+     - 3.043 pF
+     - 2.499 pF
+   * - c_top, range A
+     - 79 fF
+     - 76 fF
+     - 100 fF
+   * - c_top, range B
+     - 40 fF
+     - 38 fF
+     - 61 fF
+   * - c_pad
+     - 260 fF
+     - 265 fF
+     - 255 fF
+   * - q, range A
+     - -11.3 fC
+     - -4.6 fC
+     - -5.2 fC
+   * - q, range B
+     - -10.2 fC
+     - -3.6 fC
+     - -4.5 fC
+   * - trip point above vth
+     - -0.05 mV
+     - -0.55 mV
+     - 0.74 mV
+   * - largest Vx error
+     - 0.17%
+     - 0.20%
+     - 0.16%
+
+C in range B holds the 0.24 pF compensation beside the fixed section. The
+largest error is in range B untouched at every corner, where the routing
+estimates of the top netlist (20 fF on top, 10 fF on pad) are left out of
+the block runs, so a slip in them reaches the comparison and not the
+parameters.
