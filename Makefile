@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 
-.PHONY: sim layout pictures sweep crossings test
+.PHONY: sim layout pictures sweep crossings flow test
 
 # whole circuit and power at the typical corner
 sim:
@@ -66,8 +66,17 @@ crossings: layout
 	    done; \
 	done
 
+# debounce through the stock flow, then its routed netlist on transistors at tt
+flow:
+	tclsh flow/run.tcl build/flow
+	@signoff sim benches/debounce.toml debounce_block --corner tt > build/flow/debounce_block.log 2>&1 \
+		|| { tail -20 build/flow/debounce_block.log; exit 1; }
+	@grep -h '^debounce_block tt:' build/flow/debounce_block.log
+	@grep -Eq '^debounce_block tt:.* touch_wrong=0(,|$$)' build/flow/debounce_block.log \
+		|| { echo "touch of the routed debounce is wrong or missing"; exit 1; }
+
 # what CI runs, after the list of open items
-test: layout
+test: layout flow
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	tclsh tests/run.tcl $(CONFIGS)

@@ -1,0 +1,16 @@
+* ============================================================================
+* debounce_early.spice : stand-in debounce, touch rises at 4.5T
+* ============================================================================
+
+.subckt cotap_debounce clk rst_n range_a raw touch vddd vss
+Rclk   clk     vss 1meg
+Rrst   rst_n   vss 1meg
+Rrange range_a vss 1meg
+Rraw   raw     vss 1meg
+Vtouch touch   vss pwl(0 0 {4.5*tclk+3n} 0 {4.5*tclk+8n} {vddd})
+.ends cotap_debounce
+
+.subckt sg13g2_inv_1 Y A VDD VSS
+Rin A VSS 1meg
+Rout Y VSS 1meg
+.ends sg13g2_inv_1

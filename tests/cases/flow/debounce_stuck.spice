@@ -1,0 +1,16 @@
+* ============================================================================
+* debounce_stuck.spice : stand-in debounce, touch stays low
+* ============================================================================
+
+.subckt cotap_debounce clk rst_n range_a raw touch vddd vss
+Rclk   clk     vss 1meg
+Rrst   rst_n   vss 1meg
+Rrange range_a vss 1meg
+Rraw   raw     vss 1meg
+Vtouch touch   vss 0
+.ends cotap_debounce
+
+.subckt sg13g2_inv_1 Y A VDD VSS
+Rin A VSS 1meg
+Rout Y VSS 1meg
+.ends sg13g2_inv_1

@@ -1,0 +1,2 @@
+create_clock -name clk -period 30517.5781 [get_ports {clk}]
+set_timing_derate -late 1.0500
