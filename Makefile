@@ -59,9 +59,12 @@ sweep:
 CROSSINGS := slow_cold fast_hot_low slow_bcs_low slow_bcs_high fast_wcs_low fast_wcs_high
 BLOCK_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block
 
+# the shortest whole-circuit bench that judges the routed debounce
+CROSSING_BENCHES := $(BLOCK_BENCHES) top_range
+
 crossings: layout
 	@mkdir -p build/crossings
-	@for bench in $(BLOCK_BENCHES); do \
+	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner \
 	            --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \

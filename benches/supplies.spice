@@ -27,5 +27,5 @@ Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
 Vsub     sub!  0 0
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
 
-* raw drives one standard-cell input, as the debounce will
-Xraw_load raw_b raw vddd 0 sg13g2_inv_1
+* touch drives one standard-cell input of the microcontroller
+Xtouch_load touch_b touch vddd 0 sg13g2_inv_1

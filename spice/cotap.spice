@@ -19,7 +19,8 @@ Xbank top bot sec vss cotap_capbank
 Xcomparator top vth strobe dec vdd vss cotap_comparator
 Xleveldown  dec raw vddd vss cotap_leveldown
 
-* The debounce is not in the netlist yet, so rst_n and touch stay open here.
+* debounce, routed by the stock flow
+Xdebounce   clk rst_n range_a raw touch vddd vss cotap_debounce
 
 * -----------------------------------------------------------------------------
 * Wire loads of cotap_clockgen and the level shifters
@@ -50,5 +51,6 @@ Xwire_vr    vr     vss cparasitic c=20f
 Xwire_vth   vth    vss cparasitic c=10f
 Xwire_dec   dec    vss cparasitic c=5f
 Xwire_raw   raw    vss cparasitic c=5f
+Xwire_touch touch  vss cparasitic c=5f
 
 .ends cotap
