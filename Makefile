@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 
-.PHONY: sim layout pictures sweep crossings test
+.PHONY: sim layout pictures sweep crossings datasheet datasheet-tools test
 
 # whole circuit and power at the typical corner
 sim:
@@ -65,6 +65,87 @@ crossings: layout
 	        grep -h "^$$bench $$corner:" build/crossings/$${bench}_$$corner.log; \
 	    done; \
 	done
+
+# datasheet curves from their own runs, one --out folder a run
+DATASHEET     := build/datasheet
+DATASHEET_SIM := signoff sim -j 1
+MODEL_CURVE   := benches/model_curve.sv model/cotap_model.sv rtl/cotap_debounce.sv
+SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/sweep/$(corner)_b.dat)
+DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
+
+datasheet: datasheet-tools layout $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
+		sweep $(DATASHEET_PNG) $(DATASHEET)/timing.dat \
+		$(foreach corner,$(CORNERS),$(DATASHEET)/noise_$(corner).log)
+	@cat $(DATASHEET)/power.dat $(DATASHEET)/timing.dat
+	@head -1 $(DATASHEET)/offset.dat
+	@for corner in $(CORNERS); do head -1 $(DATASHEET)/noise_$$corner.log; done
+
+datasheet-tools:
+	@command -v gnuplot >/dev/null || { export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	@for tool in gnuplot iverilog vvp tclsh signoff; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
+
+# The transfer curve has no model line without the model's own parameters.
+$(DATASHEET)/model_%.params:
+	@mkdir -p $(DATASHEET)
+	$(DATASHEET_SIM) signoff/cotap.toml model --corner $* --out $(DATASHEET)/model_$* \
+		> $(DATASHEET)/model_$*.log 2>&1 \
+		|| { tail -5 $(DATASHEET)/model_$*.log; echo "the model bench failed at $*"; exit 1; }
+	@test -s $(DATASHEET)/model_$*/spec/model/$*/cotap_model.params \
+		|| { echo "the model bench wrote no $(DATASHEET)/model_$*/spec/model/$*/cotap_model.params"; exit 1; }
+	cp $(DATASHEET)/model_$*/spec/model/$*/cotap_model.params $@
+
+$(DATASHEET)/model_curve_%.dat: $(DATASHEET)/model_%.params $(MODEL_CURVE) benches/datasheet.tcl
+	tclsh benches/datasheet.tcl params $< > $(DATASHEET)/model_curve_$*.args
+	iverilog -g2012 -s model_curve $$(cat $(DATASHEET)/model_curve_$*.args) \
+		-o $(DATASHEET)/model_curve_$*.vvp $(MODEL_CURVE)
+	vvp -n $(DATASHEET)/model_curve_$*.vvp +out=$@.tmp > $(DATASHEET)/model_curve_$*.log
+	@mv $@.tmp $@
+
+define DATASHEET_RUN
+$(DATASHEET)/$(1)_%.log:
+	@mkdir -p $(DATASHEET)
+	$(DATASHEET_SIM) $(2) $(1) --corner $$* $(3) --out $(DATASHEET)/$(1)_$$* > $$@.tmp 2>&1 \
+		|| { tail -5 $$@.tmp; exit 1; }
+	@mv $$@.tmp $$@
+endef
+$(foreach bench,power_a power_b clockgen top_a,$(eval $(call DATASHEET_RUN,$(bench),signoff/cotap.toml)))
+$(eval $(call DATASHEET_RUN,offset,signoff/cotap.toml,--samples 30))
+$(eval $(call DATASHEET_RUN,resolve,benches/crossings.toml))
+$(eval $(call DATASHEET_RUN,noise,benches/datasheet.toml))
+
+$(DATASHEET)/power.dat: $(foreach corner,$(CORNERS),$(DATASHEET)/power_a_$(corner).log $(DATASHEET)/power_b_$(corner).log)
+	tclsh benches/datasheet.tcl power $@ $(DATASHEET) $(CORNERS)
+
+$(DATASHEET)/timing.dat: $(foreach corner,$(CORNERS),$(DATASHEET)/clockgen_$(corner).log \
+		$(DATASHEET)/resolve_$(corner).log $(DATASHEET)/top_a_$(corner).log)
+	tclsh benches/datasheet.tcl timing $@ $(DATASHEET) $(CORNERS)
+
+$(DATASHEET)/offset.dat: $(DATASHEET)/offset_tt.log
+	tclsh benches/datasheet.tcl offset $@ $(DATASHEET)/offset_tt/spec/offset 30
+
+# gnuplot only warns about a missing file and draws the rest, so every
+# warning fails the plot.
+PLOT = gnuplot -e "$(1)" $(2) 2> $@.err && ! grep -i . $@.err || { cat $@.err; rm -f $@; exit 1; }
+
+$(DATASHEET)/datasheet_transfer.png: $(foreach corner,$(CORNERS),$(DATASHEET)/model_curve_$(corner).dat) \
+		benches/datasheet_transfer.gp sweep
+	@for data in $(SWEEP_DATA); do test -s $$data || { echo "no $$data"; exit 1; }; done
+	$(call PLOT,sweep='build/sweep'; curves='$(DATASHEET)'; out='$@',benches/datasheet_transfer.gp)
+
+$(DATASHEET)/datasheet_offset.png: $(DATASHEET)/offset.dat benches/datasheet_offset.gp
+	$(call PLOT,data='$<'; out='$@',benches/datasheet_offset.gp)
+
+$(DATASHEET)/datasheet_power.png: $(DATASHEET)/power.dat benches/datasheet_power.gp
+	$(call PLOT,data='$<'; out='$@',benches/datasheet_power.gp)
+
+$(DATASHEET)/datasheet_timing.png: $(DATASHEET)/top_a_tt.log benches/datasheet_timing.gp
+	$(call PLOT,data='$(DATASHEET)/top_a_tt/spec/top_a/tt/top.dat'; out='$@',benches/datasheet_timing.gp)
+
+doc/datasheet_%.png: $(DATASHEET)/datasheet_%.png
+	cp $< $@
 
 # what CI runs, after the list of open items
 test: layout

@@ -1,0 +1,872 @@
+===============
+COTAP datasheet
+===============
+
+1 Description
+=============
+
+COTAP is a capacitive touch-key readout IP for a low-power microcontroller in
+IHP SG13G2. It converts the capacitance of one electrode into a raw touch
+decision once every period of a 32.768 kHz clock and filters the decisions
+into a debounced touch flag. Two electrode ranges are selected by a pin.
+
+The front end is a switched-capacitor charge-sharing converter. In the
+precharge phase p1 the sampling capacitor C is charged to VR with its bottom
+plate grounded while the electrode Cp is discharged. In the share phase p2
+the bottom plate of C is lifted to VR and its top plate shares its charge
+with the electrode, so the shared node settles at
+
+    Vx = 2 VR C / (C + Cp)
+
+which is VR (1.5 V) with C equal to the untouched electrode and 2VR/3
+(1.0 V) when a touch doubles Cp. A StrongARM comparator with an sg13_hv PMOS
+input pair compares Vx with VTH (1.25 V) at the rising clock edge that ends
+the share phase, and raw is 1 for a touch. The converter has no amplifier and
+no bias current.
+
+The analog blocks run from vdd with sg13_hv devices. The pins, the level-down
+of the decision and the debounce run from the logic supply vddd. The diagram
+below shows the signal path.
+
+::
+
+      vddd domain            |                   vdd domain
+                             |
+  clk -----+--> [level-up] -----> [clock generator] --p1, p1d, p2--> [pump] <--> pad --1k-- Cp
+           |                 |      ^       |    \---range------->    |  top, bot, sec
+  range_a -+--> [level-up] ---------/       |                     [capacitor bank]
+           |                 |              | strobe                  | top = Vx
+           v                 |              v                         v
+  rst_n -> [debounce] <- raw <- [level-down] <-- dec -- [comparator] <-- vth
+               |             |
+               +--> touch
+
+2 Pins
+======
+
+The table below lists the pins of the top cell cotap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd
+     - supply
+     - 3.3 V
+     - analog supply
+   * - vddd
+     - supply
+     - 1.2 V
+     - logic supply
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+   * - vr
+     - analog input
+     - 1.5 V
+     - charge-sharing reference
+   * - vth
+     - analog input
+     - 1.25 V
+     - comparator threshold, decoupled on chip
+   * - pad
+     - analog
+     - vdd
+     - electrode, on the kit's analog pad cell (sg13g2_IOPadAnalog)
+   * - clk
+     - input
+     - vddd
+     - 32.768 kHz clock, high in the precharge phase
+   * - range_a
+     - input
+     - vddd
+     - 1 selects range A (C = 10 pF), 0 range B (C = 2.5 pF)
+   * - rst_n
+     - input
+     - vddd
+     - asynchronous reset of the debounce, active low
+   * - raw
+     - output
+     - vddd
+     - raw decision of the last clock edge, 1 = touched
+   * - touch
+     - output
+     - vddd
+     - debounced touch flag, 1 = touched
+
+The debounce netlist is not yet in the top cell's whole-circuit netlist, so
+rst_n and touch are open there and the whole-circuit runs judge raw alone.
+
+3 Operating conditions
+======================
+
+3.1 Absolute maximum ratings
+----------------------------
+
+No absolute maximum ratings have been characterised for the IP. The device
+ratings of the kit's sg13_hv devices, standard cells and analog pad cell
+apply.
+
+3.2 Recommended operating conditions
+------------------------------------
+
+The table below gives the conditions under which the characteristics of
+section 4 hold. VR, VTH and the clock are supplied from outside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - VR, through 1 kOhm
+     -
+     - 1.5
+     -
+     - V
+   * - VTH, through 1 kOhm
+     -
+     - 1.25
+     -
+     - V
+   * - clk frequency
+     -
+     - 32.768
+     -
+     - kHz
+   * - panel series resistance
+     -
+     - 1
+     -
+     - kOhm
+   * - electrode, range A, untouched and touched
+     -
+     - 10 and 20
+     -
+     - pF
+   * - electrode, range B, untouched and touched
+     -
+     - 2.5 and 5
+     -
+     - pF
+
+4 Electrical characteristics
+============================
+
+The characteristics are given at three corners. The table below defines
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - vddd
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Each whole-circuit run takes ten judged decisions with the electrode stepped
+from untouched to touched and back. Vx is read 100 ns before the rising clock
+edge, and the untouched error is taken against 2 VR C/(C + Cp) with the
+nominal C. The table below gives the figures of `signoff run
+signoff/cotap.toml`, which simulates the extracted pump, capacitor bank and
+comparator with the clock generator, the level shifters and the pad cell from
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - raw decisions right, range A
+     - 10 of 10
+     - 10
+     - 10
+     - 10
+     -
+   * - raw decisions right, range B
+     - 10 of 10
+     - 10
+     - 10
+     - 10
+     -
+   * - Vx untouched, range A
+     -
+     - 1.504
+     - 1.574
+     - 1.428
+     - V
+   * - Vx touched, range A
+     -
+     - 1.015
+     - 1.078
+     - 0.947
+     - V
+   * - Vx untouched, range B
+     -
+     - 1.499
+     - 1.568
+     - 1.425
+     - V
+   * - Vx touched, range B
+     -
+     - 1.036
+     - 1.100
+     - 0.970
+     - V
+   * - Vx separation, range A
+     - at least 0.40
+     - 0.490
+     - 0.496
+     - 0.481
+     - V
+   * - Vx separation, range B
+     - at least 0.40
+     - 0.462
+     - 0.468
+     - 0.454
+     - V
+   * - untouched Vx error, range A
+     - within 8
+     - +0.29
+     - +4.95
+     - -4.81
+     - %
+   * - untouched Vx error, range B
+     - within 8
+     - -0.09
+     - +4.52
+     - -5.02
+     - %
+   * - lowest voltage of the shared node, range A
+     - at least -0.3
+     - 0.678
+     - 0.720
+     - 0.641
+     - V
+   * - lowest voltage of the shared node, range B
+     - at least -0.3
+     - 0.716
+     - 0.759
+     - 0.681
+     - V
+   * - comparator offset, mean -+ 3 sigma of 30 samples
+     - within 30
+     - -7.62, +7.98
+     - -7.25, +6.87
+     - -7.95, +9.55
+     - mV
+   * - total power, range A, touched
+     - at most 4.5 at tt
+     - 2.38
+     - 2.42
+     - 2.40
+     - uW
+   * - total power, range B, touched
+     - at most 2.5 at fast_hot (stretch)
+     - 0.90
+     - 0.84
+     - 1.03
+     - uW
+   * - vdd current with vddd at 0 V
+     - at most 1000
+     - 0.1
+     - 0.03
+     - 5.6
+     - nA
+
+The offset at tt comes from the 30 fixed-seed mismatch samples of the
+sign-off run, and those at slow_cold and fast_hot from 30 samples of the
+extracted comparator run from decks outside the sign-off command. The power
+rows come from the power runs of section 7. The Vx separation also meets the
+stretch limit of 0.45 V at every corner.
+
+5 Transfer curve and touch threshold
+====================================
+
+The figure below gives Vx at the decision against the electrode in both
+ranges. The points come from `make sweep`, the whole circuit with the
+extracted core at eight electrode values from 0.5 C to 3 C at every corner.
+The lines come from the real-number model, run in Icarus over 201 electrode
+values with the parameters of each corner (section 11). Until the model's
+characterisation bench delivers its parameters, the committed picture carries
+the model's default parameters at every corner, so its three lines coincide.
+
+.. figure:: datasheet_transfer.png
+
+   Vx against Cp. Points: `make sweep`, extracted core. Lines: the model
+   (model_curve in Icarus), default parameters.
+
+The touch threshold is the electrode capacitance at which Vx crosses VTH,
+interpolated between the two sweep points around it, where the decision
+flips as well. The design value is 1.5 C. The table below gives it from the
+same sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - slow_cold
+     - fast_hot
+     - Design
+   * - A (C = 10 pF)
+     - 14.27 pF
+     - 15.74 pF
+     - 12.83 pF
+     - 15 pF
+   * - B (C = 2.5 pF)
+     - 3.62 pF
+     - 4.03 pF
+     - 3.26 pF
+     - 3.75 pF
+
+The spread follows the MIM corners, since VTH is a fixed voltage and Vx
+scales with C against the electrode. An electrode must therefore rise by more
+than 57% (range A) or 61% (range B) of C above its untouched value to be
+called touched at every corner.
+
+6 Timing
+========
+
+Each clock period T of 30.52 us holds one precharge (clk high) and one share
+phase (clk low). The rising clock edge raises the comparator strobe, and the
+share switches open only after the comparator has resolved and returned to
+reset. The table below gives the timing at each corner. The clock generator
+figures come from the clockgen bench (`signoff sim signoff/cotap.toml
+clockgen --corner CORNER`, schematic clock generator and level shifters). The
+resolve time comes from the resolve bench of benches/crossings.toml at 50 mV
+of overdrive (extracted comparator). Raw valid is the delay from the middle
+of the clock edge to raw at half of vddd, at the first touched (2T) and first
+untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
+--corner CORNER`, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit or budget
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - dead time, p2 to p1 (rising clk)
+     - 5 to 200
+     - 14.74
+     - 13.67
+     - 15.49
+     - ns
+   * - dead time, p1 to p2 (falling clk)
+     - 5 to 200
+     - 14.79
+     - 13.71
+     - 15.53
+     - ns
+   * - strobe pulse from the rising clk edge
+     - at least 30
+     - 80.98
+     - 94.34
+     - 61.64
+     - ns
+   * - strobe fall before p2 opens
+     - at least 20
+     - 74.04
+     - 59.22
+     - 88.39
+     - ns
+   * - comparator resolve at 50 mV
+     - at most 20
+     - 8.76
+     - 9.71
+     - 8.33
+     - ns
+   * - raw valid after the rising clk edge, later of rise and fall
+     - at most 200
+     - 9.39
+     - 11.06
+     - 8.57
+     - ns
+
+The figure below shows the shared node and raw over the top_a run at tt. The
+bench starts in range B and changes to range A inside the first precharge, so
+raw before the first decision at T holds whatever the operating point left in
+the output latch.
+
+.. figure:: datasheet_timing.png
+
+   top node and raw against time in clock periods, top_a at tt, extracted
+   core. The shaded band is the touch.
+
+7 Power
+=======
+
+The VR source delivers 2C (2VR - Vx) of charge each period, which is most of
+the power in range A. The table below gives the power of every supply with
+the electrode touched throughout, over periods 2 to 4 of power_a and power_b
+(`signoff sim signoff/cotap.toml power_a --corner CORNER` and power_b,
+extracted core). The limit of 4.5 uW holds range A at tt, and the stretch
+limit of 2.5 uW range B at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - vdd
+     - vddd
+     - vr
+     - vth
+     - Total
+   * - tt
+     - A
+     - 0.340
+     - 0.001
+     - 2.037
+     - 0.000
+     - 2.378
+   * - tt
+     - B
+     - 0.341
+     - 0.001
+     - 0.558
+     - 0.000
+     - 0.900
+   * - slow_cold
+     - A
+     - 0.252
+     - 0.000
+     - 2.164
+     - 0.000
+     - 2.416
+   * - slow_cold
+     - B
+     - 0.252
+     - 0.000
+     - 0.592
+     - 0.000
+     - 0.844
+   * - fast_hot
+     - A
+     - 0.488
+     - 0.016
+     - 1.900
+     - 0.000
+     - 2.404
+   * - fast_hot
+     - B
+     - 0.495
+     - 0.013
+     - 0.522
+     - 0.000
+     - 1.030
+
+All figures are in uW. Of the vdd share, the clock generator takes 0.33 uW
+and the level shifters 0.05 uW at tt (clockgen bench, schematic).
+
+.. figure:: datasheet_power.png
+
+   Power by supply, touched, power_a and power_b at each corner, extracted
+   core.
+
+8 Comparator offset and noise
+=============================
+
+8.1 Offset
+----------
+
+The IP has no trim. The figure below gives the offset of the 30 fixed-seed
+mismatch samples of the offset bench at tt (`signoff sim signoff/cotap.toml
+offset --corner tt --samples 30`, extracted comparator), taken by bisection
+to 0.1 mV with vth fed through 1 kOhm, so kickback is included. The mean is
+0.18 mV and the sigma 2.60 mV, which puts mean -+ 3 sigma at
+-7.62 and +7.98 mV against the limit of 30 mV.
+
+.. figure:: datasheet_offset.png
+
+   Offset of 30 mismatch samples at tt, offset bench, extracted comparator.
+
+8.2 Noise of a decision
+-----------------------
+
+The noise figures of this section are an estimate, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The noise
+bench (`signoff sim benches/datasheet.toml noise --corner CORNER`, extracted
+comparator) holds the strobe high at the operating point with both inputs at
+1.25 V, so the tail and the input pair conduct and the latch sits balanced.
+It runs .noise from 1 Hz to the bandwidth 1/(2 Tint) that the integration
+time Tint sets, and refers the noise at the integrating nodes dinp and dinn
+to the input. Tint is taken from a transient of the same deck, from the
+strobe's rising edge to the first latch node at 10% of vdd. The latch
+devices conduct in this state, although they are off while the pair
+integrates, so the comparator figure is on the high side. The sampled noise
+of the shared node, kT/(C + Cp) at the nominal C and Cp, is added in power.
+The resistor on the Vx input is noiseless in the bench to avoid counting that
+part twice, and the vth source resistance stays. The table below gives the
+estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - integration time Tint
+     - 5.13
+     - 6.26
+     - 4.67
+     - ns
+   * - noise bandwidth 1/(2 Tint)
+     - 97.5
+     - 79.9
+     - 107.0
+     - MHz
+   * - comparator, input-referred, 1 Hz to the bandwidth
+     - 577
+     - 423
+     - 692
+     - uV rms
+   * - kT/(C + Cp), range A untouched (20 pF)
+     - 14.4
+     - 12.7
+     - 15.7
+     - uV rms
+   * - kT/(C + Cp), range A touched (30 pF)
+     - 11.8
+     - 10.4
+     - 12.8
+     - uV rms
+   * - kT/(C + Cp), range B untouched (5 pF)
+     - 28.8
+     - 25.4
+     - 31.5
+     - uV rms
+   * - kT/(C + Cp), range B touched (7.5 pF)
+     - 23.5
+     - 20.7
+     - 25.7
+     - uV rms
+   * - noise of a decision, range A untouched
+     - 577.5
+     - 423.4
+     - 692.4
+     - uV rms
+   * - noise of a decision, range A touched
+     - 577.5
+     - 423.3
+     - 692.4
+     - uV rms
+   * - noise of a decision, range B untouched
+     - 578.1
+     - 423.9
+     - 693.0
+     - uV rms
+   * - noise of a decision, range B touched
+     - 577.8
+     - 423.7
+     - 692.7
+     - uV rms
+
+At every corner the input pair gives 62% of the comparator's noise power and
+the latch devices 38%, from the noise contributions that the bench writes.
+ngspice's own integration of the same run, generator by generator, agrees
+with the integral of the spectrum within 1%. The spectrum rises towards the
+band edge, so the figure follows Tint closely. The estimate lies far below
+the overdrive of at least 150 mV that the
+comparator sees at every corner (range B touched at slow_cold, section 4).
+
+9 Debounce
+==========
+
+The debounce samples raw at the falling clock edge, half a period after the
+decision. It sets touch after four consecutive touched decisions and clears
+it after four consecutive untouched ones. A decision that agrees with touch
+restarts the count. The table below gives the timing of the flag, with k the
+first decision of a new state at the rising edge kT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - decision taken, raw valid
+     - kT plus raw valid (section 6)
+   * - decision sampled by the debounce
+     - kT + T/2
+   * - touch set after the first touched decision
+     - (k + 3)T + T/2
+   * - touch cleared after the first untouched decision
+     - (k + 3)T + T/2
+   * - rst_n low
+     - touch and count cleared at once, without clk
+
+A touch that lasts fewer than four decisions leaves touch low, and so a
+release of fewer than four decisions leaves it high.
+
+range_a is asynchronous to clk. The range latch of the clock generator is
+transparent while clk is high, so a change reaches the capacitor bank inside
+the precharge in which it arrives, or in the next one. The debounce samples
+range_a at every rising clock edge. The decision taken at the edge that first
+sees the change used either the old capacitor or a precharge that the change
+cut short, so that decision is skipped and the count restarts. touch keeps
+its state through the change. After a change caught at kT the first counted
+decision is at (k + 1)T, and touch can change no earlier than (k + 4)T + T/2.
+After a reset the range register starts in range B, so a reset released in
+range A also skips the first decision.
+
+The table below lists the figures of the debounce from the logic and flow
+benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - failed checks of the self-checking bench around the model
+     - 0
+     - —
+     - logic, Icarus
+   * - outputs unknown after reset
+     - 0
+     - —
+     - logic, Icarus
+   * - worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - —
+     - flow, routed debounce
+   * - worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - —
+     - flow, routed debounce
+   * - detailed routing violations
+     - 0
+     - —
+     - flow, routed debounce
+
+10 Views delivered
+==================
+
+The table below lists the views of the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Made by
+   * - SPICE subcircuits of every block and the top cell
+     - spice/
+     - written by hand
+   * - Magic layout scripts of the pump, capacitor bank and comparator
+     - layout/, GDS in build/layout/
+     - `make layout`
+   * - extracted netlists of the drawn blocks
+     - build/extracted/CELL.spice
+     - `signoff extract signoff/CELL.toml CELL`
+   * - real-number model of the converter and comparator
+     - model/cotap_model.sv
+     - written by hand
+   * - debounce RTL
+     - rtl/cotap_debounce.sv
+     - written by hand
+   * - routed debounce
+     - —
+     - stock OpenROAD flow (flow bench)
+
+11 Model
+========
+
+cotap_model carries Vx as a real and the decision as logic, with the range
+latch and its precharge delay, and instantiates the debounce RTL. It is
+instantiated as below, with the parameters of the corner from its
+characterisation.
+
+::
+
+    cotap_model #(
+        .c_a (10.0e-12), .c_b (2.5e-12),
+        .c_top_a (0.30e-12), .c_top_b (0.30e-12), .c_pad (0.30e-12),
+        .q_a (0.0), .q_b (0.0), .v_trip (0.0)
+    ) readout (
+        .vr (vr), .vth (vth), .cp (cp), .clk (clk), .range_a (range_a),
+        .rst_n (rst_n), .vx (vx), .raw (raw), .touch (touch)
+    );
+
+Vx in the share phase is ((C + c_top) VR + q + C VR) / (C + c_top + c_pad +
+Cp) for the selected range, and raw follows the comparison with vth + v_trip
+t_raw after the rising clock edge. A share that follows no precharge of at
+least t_settle in the selected range gives an unknown raw. The table below
+lists the parameters with their defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Unit
+     - Meaning
+   * - c_a
+     - 10.0e-12
+     - F
+     - bank of range A
+   * - c_b
+     - 2.5e-12
+     - F
+     - bank of range B
+   * - c_top_a, c_top_b
+     - 0.30e-12
+     - F
+     - parasitic of the shared node, precharged with C, in each range
+   * - c_pad
+     - 0.30e-12
+     - F
+     - pad side of the shared node
+   * - q_a, q_b
+     - 0
+     - C
+     - charge that the switches leave on the shared node in each share
+   * - v_trip
+     - 0
+     - V
+     - comparator trip point above vth
+   * - t_settle
+     - 2.0e-6
+     - s
+     - precharge that a newly selected capacitor needs
+   * - t_raw
+     - 50e-9
+     - s
+     - raw after the rising clock edge
+
+The model bench (`signoff sim signoff/cotap.toml model --corner CORNER --out
+DIR`) derives the parameters from block runs at the corner, writes them to
+DIR/spec/model/CORNER/cotap_model.params and compares the model's Vx with
+short whole-circuit runs in both ranges and both states. The table below
+gives its results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - c_a (pF)
+     -
+     - —
+     - —
+     - —
+   * - c_b (pF)
+     -
+     - —
+     - —
+     - —
+   * - c_top_a, c_top_b (pF)
+     -
+     - —
+     - —
+     - —
+   * - c_pad (pF)
+     -
+     - —
+     - —
+     - —
+   * - q_a, q_b (fC)
+     -
+     - —
+     - —
+     - —
+   * - v_trip (mV)
+     -
+     - —
+     - —
+     - —
+   * - largest Vx error against the transistors (%)
+     - at most 3
+     - —
+     - —
+     - —
+
+12 Making the datasheet
+=======================
+
+`make datasheet` makes every run behind the curves into build/datasheet/,
+one --out folder a run, draws the curves with gnuplot and copies them to
+doc/. It installs gnuplot-nox from Debian when gnuplot is missing, and it
+fails when the model bench has written no parameters at any corner. The
+sweep comes from `make sweep`. A run is kept while its log stays in
+build/datasheet/, so removing the folder makes every run again. The table
+below lists the files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - doc/datasheet_transfer.png
+     - Vx against Cp, sweep points and model lines
+   * - doc/datasheet_timing.png
+     - shared node and raw over top_a at tt
+   * - doc/datasheet_power.png
+     - power by supply at every corner
+   * - doc/datasheet_offset.png
+     - offset histogram of 30 samples
+   * - benches/noise.sp, benches/noise.tcl
+     - noise bench and its estimate
+   * - benches/datasheet.toml
+     - configuration of the noise bench
+   * - benches/datasheet.tcl
+     - tables of the runs for the curves
+   * - benches/model_curve.sv
+     - model sweep over Cp for the transfer curve
+   * - benches/datasheet_*.gp
+     - gnuplot scripts of the curves

@@ -73,6 +73,7 @@ The table below lists the commands.
 | `make pictures` | renders each drawn block into build/doc/ with KLayout |
 | `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, once and outside CI |
+| `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing |
 | `make test` | builds the layouts, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' |
 
 They need ngspice, Magic, tclsh, make, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
@@ -90,4 +91,4 @@ The table below lists the folders.
 | benches/ | ngspice decks of the sign-off benches and of the block benches, and figures.tcl, which reads the top and power tables |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | tests of the project's own measurements, their cases and the planted faults |
-| doc/ | design review table, design notes and the pictures of the drawn blocks |
+| doc/ | design review table, design notes, the pictures of the drawn blocks, and the datasheet with its curves |
