@@ -35,7 +35,7 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.save v(raw) v(vddd) v(xdut.top)
+.save v(raw) v(touch) v(vddd) v(xdut.top)
 .tran 20n {12.3*period}
 
 .control
@@ -55,6 +55,7 @@ altermod dperim rs = 0
 run
 let raw  = v(raw)
 let vddd = v(vddd)
-let top  = v(xdut.top)
-wrdata top.dat raw vddd top
+let top   = v(xdut.top)
+let touch = v(touch)
+wrdata top.dat raw vddd top touch
 .endc

@@ -99,8 +99,8 @@ The table below lists the pins of the top cell cotap.
      - vddd
      - debounced touch flag, 1 = touched
 
-The debounce netlist is not yet in the top cell's whole-circuit netlist, so
-rst_n and touch are open there and the whole-circuit runs judge raw alone.
+The touch output and rst_n belong to the debounce, whose routed netlist is
+in the top cell, so every whole-circuit run takes it on transistors.
 
 3 Operating conditions
 ======================
@@ -672,24 +672,30 @@ benches.
      - Run
    * - failed checks of the self-checking bench around the model
      - 0
-     - —
+     - 0 of 362
      - logic, Icarus
    * - outputs unknown after reset
      - 0
-     - —
+     - 0
      - logic, Icarus
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - —
+     - 94.50 ns
      - flow, routed debounce
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - —
+     - 0.173 ns
      - flow, routed debounce
    * - detailed routing violations
      - 0
-     - —
+     - 0
      - flow, routed debounce
+
+The worst setup path is the 100 ns bound that the constraints put on the
+asynchronous inputs rst_n and range_a. The clocked paths run between the two
+clock edges, so they keep about 15 us of slack. The slacks come from the
+platform's Liberty of the stock flow (revision 0.1.3), one corner at a time.
+The routed debounce holds 25 standard cells and 3077 fill cells.
 
 10 Views delivered
 ==================
@@ -717,9 +723,9 @@ The table below lists the views of the IP.
    * - debounce RTL
      - rtl/cotap_debounce.sv
      - written by hand
-   * - routed debounce
-     - —
-     - stock OpenROAD flow (flow bench)
+   * - routed debounce, as a SPICE subcircuit of kit standard cells
+     - spice/cotap_debounce.spice, routed database in build/flow/
+     - `make flow` (stock OpenROAD flow, flow/netlist.tcl)
 
 11 Model
 ========
