@@ -90,7 +90,7 @@ SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/s
 DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
 
 datasheet: datasheet-tools layout $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
-		sweep $(DATASHEET_PNG) $(DATASHEET)/timing.dat \
+		$(DATASHEET_PNG) $(DATASHEET)/timing.dat \
 		$(foreach corner,$(CORNERS),$(DATASHEET)/noise_$(corner).log)
 	@cat $(DATASHEET)/power.dat $(DATASHEET)/timing.dat
 	@head -1 $(DATASHEET)/offset.dat
@@ -146,8 +146,13 @@ $(DATASHEET)/offset.dat: $(DATASHEET)/offset_tt.log
 # warning fails the plot.
 PLOT = gnuplot -e "$(1)" $(2) 2> $@.err && ! grep -i . $@.err || { cat $@.err; rm -f $@; exit 1; }
 
+# The sweep runs only when one of its tables is missing, since it makes 48
+# whole-circuit runs.
+$(SWEEP_DATA) &:
+	$(MAKE) sweep
+
 $(DATASHEET)/datasheet_transfer.png: $(foreach corner,$(CORNERS),$(DATASHEET)/model_curve_$(corner).dat) \
-		benches/datasheet_transfer.gp sweep
+		benches/datasheet_transfer.gp $(SWEEP_DATA)
 	@for data in $(SWEEP_DATA); do test -s $$data || { echo "no $$data"; exit 1; }; done
 	$(call PLOT,sweep='build/sweep'; curves='$(DATASHEET)'; out='$@',benches/datasheet_transfer.gp)
 

@@ -8,7 +8,9 @@
 
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100
-Vrst   rst_src   0 {vddd}
+
+* reset in the first precharge, as in the top benches (design notes 1.26)
+Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
 Rrst   rst_src   rst_n 100
 
 * touched electrode throughout

@@ -732,15 +732,15 @@ The table below lists the views of the IP.
 
 cotap_model carries Vx as a real and the decision as logic, with the range
 latch and its precharge delay, and instantiates the debounce RTL. It is
-instantiated as below, with the parameters of the corner from its
-characterisation.
+instantiated as below, here with the parameters of tt from its
+characterisation (the table at the end of this section).
 
 ::
 
     cotap_model #(
-        .c_a (10.0e-12), .c_b (2.5e-12),
-        .c_top_a (0.30e-12), .c_top_b (0.30e-12), .c_pad (0.30e-12),
-        .q_a (0.0), .q_b (0.0), .v_trip (0.0)
+        .c_a (10.337e-12), .c_b (2.7715e-12),
+        .c_top_a (0.0788e-12), .c_top_b (0.0405e-12), .c_pad (0.2601e-12),
+        .q_a (-11.30e-15), .q_b (-10.17e-15), .v_trip (-0.05e-3)
     ) readout (
         .vr (vr), .vth (vth), .cp (cp), .clk (clk), .range_a (range_a),
         .rst_n (rst_n), .vx (vx), .raw (raw), .touch (touch)
@@ -808,39 +808,45 @@ gives its results.
      - fast_hot
    * - c_a (pF)
      -
-     - —
-     - —
-     - —
+     - 10.337
+     - 11.354
+     - 9.320
    * - c_b (pF)
      -
-     - —
-     - —
-     - —
+     - 2.771
+     - 3.043
+     - 2.499
    * - c_top_a, c_top_b (pF)
      -
-     - —
-     - —
-     - —
+     - 0.079, 0.040
+     - 0.076, 0.038
+     - 0.100, 0.061
    * - c_pad (pF)
      -
-     - —
-     - —
-     - —
+     - 0.260
+     - 0.265
+     - 0.255
    * - q_a, q_b (fC)
      -
-     - —
-     - —
-     - —
+     - -11.3, -10.2
+     - -4.6, -3.6
+     - -5.2, -4.5
    * - v_trip (mV)
      -
-     - —
-     - —
-     - —
+     - -0.05
+     - -0.55
+     - 0.74
    * - largest Vx error against the transistors (%)
      - at most 3
-     - —
-     - —
-     - —
+     - 0.17
+     - 0.20
+     - 0.16
+
+c_b holds the 0.24 pF MIM that compensates the pad cell. The largest error
+falls in range B untouched at every corner, where the routing estimates of
+the top cell, which the block runs leave out, weigh most. The parameters
+describe the IP with the kit's analog pad cell on pad, since its capacitance
+is part of c_pad.
 
 12 Making the datasheet
 =======================

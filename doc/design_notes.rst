@@ -287,6 +287,35 @@ model now holds the bank of the share from the falling edge, so the
 decision always uses the capacitor that the share used, and the logic bench
 checks that decision as well.
 
+1.25 Whole-circuit run time with the routed debounce
+----------------------------------------------------
+
+With the routed debounce in the top cell every whole-circuit run carries 25
+more standard cells, about as many transistors again as the analog core,
+and the flip-flops switch at every clock edge. The number of time points
+stayed the same (36392 in top_range against about 35800 in top_a before),
+but each point costs about three times as much. top_a at tt took 522 s and
+top_range 420 s, and power_a 147 s (`signoff sim`, five runs at once on the
+8 cores), against budgets of 300 s and 120 s. The budgets of the plan are
+not met, and no mend was tried. The time step is left as it is, because the
+stops of 1.4 moved with every change of the numerics. CI stays below its
+aim of 30 minutes (section 4).
+
+1.26 Power run stopped with the debounce held out of reset
+----------------------------------------------------------
+
+With the routed debounce in the top cell, power_b at tt stopped with
+'timestep too small' at 4T + 84 ns, where the strobe falls, and ngspice named
+an antenna diode of the pad cell whose two terminals both sit at ground. The
+power benches held rst_n high from the start, so the debounce's registers
+started from whatever the operating point gave them. The same run with rst_n
+low until 0.4T, as in the top benches, finished (0.919 uW). As in 1.4, the
+cause in the models was not found, and a small change of the circuit may
+move such a stop rather than remove it. The power benches now reset the
+debounce in the first precharge, as an integrator does at power-up. The
+test is every power run at every corner and `make sweep`, whose 48 runs
+finished.
+
 2 Accuracy budget
 =================
 
@@ -397,6 +426,13 @@ below gives the results.
      - 8.34 ns
      - 2.7 mV
      - +5.06, +4.88%
+
+top_range, the shortest whole-circuit bench that judges the routed debounce
+(11.8 periods), was run at the same six crossings, which hold vddd at
+1.08 V (low) and 1.32 V (high). At every crossing all eleven decisions were
+right and the flag rose at the 6.5T sample and fell at the 11.5T sample
+(raw_right 11, touch_right 4), so the range changes in mid precharge and mid
+share reach the decisions and the flag as designed. Every run finished.
 
 The vddd_off runs at the three slow crossings printed their current, but
 signoff held the figure as not measured, since a value of 4e-5 uA looked to
