@@ -333,14 +333,14 @@ The figure below gives Vx at the decision against the electrode in both
 ranges. The points come from `make sweep`, the whole circuit with the
 extracted core at eight electrode values from 0.5 C to 3 C at every corner.
 The lines come from the real-number model, run in Icarus over 201 electrode
-values with the parameters of each corner (section 11). Until the model's
-characterisation bench delivers its parameters, the committed picture carries
-the model's default parameters at every corner, so its three lines coincide.
+values with the parameters of each corner from the model bench (section 11).
+The model was characterised at 0.5 C, 1.5 C and 3 C only, so the other sweep
+points check it in between.
 
 .. figure:: datasheet_transfer.png
 
    Vx against Cp. Points: `make sweep`, extracted core. Lines: the model
-   (model_curve in Icarus), default parameters.
+   (model_curve in Icarus), parameters of the model bench at each corner.
 
 The touch threshold is the electrode capacitance at which Vx crosses VTH,
 interpolated between the two sweep points around it, where the decision
@@ -428,8 +428,8 @@ untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
    * - raw valid after the rising clk edge, later of rise and fall
      - at most 200
      - 9.39
-     - 11.06
-     - 8.57
+     - 11.05
+     - 8.56
      - ns
 
 The figure below shows the shared node and raw over the top_a run at tt. The
@@ -465,48 +465,52 @@ limit of 2.5 uW range B at fast_hot.
    * - tt
      - A
      - 0.340
-     - 0.001
+     - 0.020
      - 2.037
      - 0.000
-     - 2.378
+     - 2.397
    * - tt
      - B
      - 0.341
-     - 0.001
+     - 0.020
      - 0.558
      - 0.000
-     - 0.900
+     - 0.919
    * - slow_cold
      - A
      - 0.252
-     - 0.000
+     - 0.009
      - 2.164
      - 0.000
-     - 2.416
+     - 2.425
    * - slow_cold
      - B
-     - 0.252
-     - 0.000
+     - 0.248
+     - 0.010
      - 0.592
      - 0.000
-     - 0.844
+     - 0.850
    * - fast_hot
      - A
      - 0.488
-     - 0.016
+     - 0.391
      - 1.900
      - 0.000
-     - 2.404
+     - 2.779
    * - fast_hot
      - B
      - 0.495
-     - 0.013
+     - 0.373
      - 0.522
      - 0.000
-     - 1.030
+     - 1.391
 
 All figures are in uW. Of the vdd share, the clock generator takes 0.33 uW
-and the level shifters 0.05 uW at tt (clockgen bench, schematic).
+and the level shifters 0.05 uW at tt (clockgen bench, schematic). The vddd
+share at fast_hot is almost all leakage of the debounce's standard cells,
+since power_a drew 0.016 uW and power_b 0.013 uW from vddd there before the
+debounce was placed in the top cell. The power runs reset the debounce in
+the first precharge.
 
 .. figure:: datasheet_power.png
 
