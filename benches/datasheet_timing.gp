@@ -1,5 +1,5 @@
 # =============================================================================
-# datasheet_timing.gp : shared node and raw over the top_a run
+# datasheet_timing.gp : shared node, raw and touch over top_a
 # =============================================================================
 # gnuplot -e "data='.../top.dat'; out='...png'"
 
@@ -23,10 +23,11 @@ set format x ""
 plot data skip 1 using ($1 / period):4 with lines lc rgb "#1b6ca8" title "shared node top", \
      1.25 with lines dt 2 lc rgb "#555555" title "VTH"
 
-set ylabel "raw (V)"
+set ylabel "raw, touch (V)"
 set yrange [-0.1:1.5]
 set xlabel "time (clock periods T)"
 set format x "%g"
-plot data skip 1 using ($1 / period):2 with lines lc rgb "#c0392b" title "raw"
+plot data skip 1 using ($1 / period):2 with lines lc rgb "#c0392b" title "raw", \
+     data skip 1 using ($1 / period):5 with lines lw 2 lc rgb "#2e8b57" title "touch"
 
 unset multiplot

@@ -432,15 +432,16 @@ untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
      - 8.56
      - ns
 
-The figure below shows the shared node and raw over the top_a run at tt. The
-bench starts in range B and changes to range A inside the first precharge, so
-raw before the first decision at T holds whatever the operating point left in
-the output latch.
+The figure below shows the shared node, raw and touch over the top_a run at
+tt. The bench starts in range B and changes to range A inside the first
+precharge, so raw before the first decision at T holds whatever the
+operating point left in the output latch. touch rises at the 5.5T sample and
+falls at the 11.5T sample, four decisions after each step of the electrode.
 
 .. figure:: datasheet_timing.png
 
-   top node and raw against time in clock periods, top_a at tt, extracted
-   core. The shaded band is the touch.
+   top node, raw and touch against time in clock periods, top_a at tt,
+   extracted core with the routed debounce. The shaded band is the touch.
 
 7 Power
 =======
