@@ -171,5 +171,5 @@ doc/datasheet_%.png: $(DATASHEET)/datasheet_%.png
 # what CI runs, after the list of open items
 test: layout flow
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	tclsh tests/run.tcl $(CONFIGS)

@@ -212,7 +212,7 @@ edge, and the untouched error is taken against 2 VR C/(C + Cp) with the
 nominal C. The table below gives the figures of `signoff run
 signoff/cotap.toml`, which simulates the extracted pump, capacitor bank and
 comparator with the clock generator, the level shifters and the pad cell from
-their schematics.
+their schematics and the routed debounce as kit standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -303,16 +303,28 @@ their schematics.
      - mV
    * - total power, range A, touched
      - at most 4.5 at tt
-     - 2.38
-     - 2.42
      - 2.40
+     - 2.43
+     - 2.78
      - uW
    * - total power, range B, touched
      - at most 2.5 at fast_hot (stretch)
-     - 0.90
-     - 0.84
-     - 1.03
+     - 0.92
+     - 0.85
+     - 1.39
      - uW
+   * - debounced flag checks at 5.5T and 11.5T, ranges A and B
+     - 4 of 4
+     - 4, 4
+     - 4, 4
+     - 4, 4
+     -
+   * - decisions right with range changes (top_range)
+     - 11 of 11
+     - 11
+     - 11
+     - 11
+     -
    * - vdd current with vddd at 0 V
      - at most 1000
      - 0.1

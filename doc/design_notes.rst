@@ -298,8 +298,8 @@ but each point costs about three times as much. top_a at tt took 522 s and
 top_range 420 s, and power_a 147 s (`signoff sim`, five runs at once on the
 8 cores), against budgets of 300 s and 120 s. The budgets of the plan are
 not met, and no mend was tried. The time step is left as it is, because the
-stops of 1.4 moved with every change of the numerics. CI stays below its
-aim of 30 minutes (section 4).
+stops of 1.4 moved with every change of the numerics. The whole sign-off
+run still ends inside the 30 minutes that CI aims at (section 4).
 
 1.26 Power run stopped with the debounce held out of reset
 ----------------------------------------------------------
@@ -441,10 +441,12 @@ it like a missing unit prefix. The bench now lists the figure in as_printed.
 4 Run times
 ===========
 
-The whole-circuit benches run on the extracted pump, bank and comparator at
-reltol 1e-5 (1.20). The table below gives the user CPU time of each run,
-taken from `signoff sim` with eight runs at once on the 8 cores, each on one
-ngspice thread.
+The whole-circuit benches run on the extracted pump, bank and comparator,
+with the routed debounce as kit standard cells, at reltol 1e-5 (1.20, 1.25).
+The table below gives the time of each run of `signoff run
+signoff/cotap.toml` from the time stamps of its deck and its log, with up to
+eight runs at once on the 8 cores, each on one ngspice thread. The sign-off
+run holds power_a at tt and power_b at fast_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -455,36 +457,49 @@ ngspice thread.
      - fast_hot
      - Budget
    * - top_a
-     - 153 s
-     - 152 s
-     - 141 s
+     - 473 s
+     - 480 s
+     - 444 s
      - 300 s
    * - top_b
-     - 157 s
-     - 156 s
-     - 157 s
+     - 445 s
+     - 469 s
+     - 428 s
+     - 300 s
+   * - top_range
+     - 437 s
+     - 417 s
+     - 396 s
      - 300 s
    * - power_a
-     - 50 s
-     - 57 s
-     - 55 s
+     - 179 s
+     -
+     -
      - 120 s
    * - power_b
-     - 49 s
-     - 50 s
-     - 51 s
+     -
+     -
+     - 165 s
      - 120 s
+   * - model
+     - 202 s
+     - 209 s
+     - 201 s
+     - 180 s
    * - offset, per sample
      - 7 s
      - 7 s
      - 7 s
      - 30 s
 
-The offset times are the mean over 30 mismatch samples at each corner, run
-with the kit's mismatch libraries from decks outside the sign-off command,
-with at most 8.6 s for a sample. `signoff run` takes its 30 samples at tt.
-A whole `signoff run` of signoff/cotap.toml, with the planted fault, took
-36 CPU minutes and 8.4 minutes on the 8 cores.
+Every whole-circuit bench is over the budget of the plan since the debounce
+came into the top cell (1.25), and the model bench, whose comparison holds
+two whole-circuit runs, is 12% over. The offset times are the mean over 30
+mismatch samples at each corner, run with the kit's mismatch libraries from
+decks outside the sign-off command, with at most 8.6 s for a sample. `signoff
+run` takes its 30 samples at tt. A whole `signoff run` of signoff/cotap.toml,
+with its three planted faults, took 110 CPU minutes and 21.6 minutes on the
+8 cores, of which the faults took 6.7 minutes after the rows.
 
 5 Electrode sweep
 =================

@@ -132,7 +132,9 @@ that covers it. A run that comes with a part not built yet is named as such.
        notes 1.4). Every whole-circuit run is at reltol 1e-5, and gmin is at
        its default.
      - make sweep, eight electrode values through 1 kOhm in each range at
-       every corner, 48 runs, each to its end.
+       every corner, 48 runs, each to its end, run again with the routed
+       debounce in the top cell. A power run that stopped with the debounce
+       held out of reset is in design notes 1.26.
    * - L-2
      - The decision at 2T, the only one within a period of the touch, was not
        judged, and the release fell in a share phase.

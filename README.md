@@ -27,7 +27,7 @@ The pump switches, the capacitor bank and the comparator are drawn in Magic from
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/cotap.toml`, which simulates the extracted pump, bank and comparator with the schematic clock generator, level shifters and wire loads of the routing between blocks, at reltol 1e-5. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do; the power at the other corners comes from `signoff sim signoff/cotap.toml power_a --corner CORNER` (and power_b) on the same netlist. The offset at slow_cold and fast_hot comes from 30 mismatch samples of the extracted comparator run from decks outside the sign-off command, which takes its 30 samples at tt. The table below lists the specification's figures.
+The figures below come from `signoff run signoff/cotap.toml`, which simulates the extracted pump, bank and comparator with the schematic clock generator, level shifters, the routed debounce as kit standard cells and the wire loads of the routing between blocks, at reltol 1e-5. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do; the power at the other corners comes from the runs of `make datasheet` (`signoff sim signoff/cotap.toml power_a --corner CORNER`, and power_b) on the same netlist. The offset at slow_cold and fast_hot comes from 30 mismatch samples of the extracted comparator run from decks outside the sign-off command, which takes its 30 samples at tt. The table below lists the specification's figures.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run, source |
 |---|---|---|---|---|---|
@@ -40,12 +40,18 @@ The figures below come from `signoff run signoff/cotap.toml`, which simulates th
 | lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted |
 | lowest voltage of top, range B | >= -0.3 V | 0.716 V | 0.759 V | 0.681 V | top_b, extracted |
 | comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.98 mV | -7.25 mV, +6.87 mV | -7.95 mV, +9.55 mV | offset, extracted comparator |
-| total power, range A, touched | <= 4.5 uW at tt | 2.38 uW | 2.42 uW | 2.40 uW | power_a, extracted |
-| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 0.90 uW | 0.84 uW | 1.03 uW | power_b, extracted |
+| total power, range A, touched | <= 4.5 uW at tt | 2.40 uW | 2.43 uW | 2.78 uW | power_a, extracted |
+| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 0.92 uW | 0.85 uW | 1.39 uW | power_b, extracted |
+| model Vx against the transistors, largest error | <= 3 % | 0.17 % | 0.20 % | 0.16 % | model, model against the extracted core |
+| failed checks of the debounce bench around the model | 0 | 0 of 362 | | | logic, model and RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | | | logic, model and RTL in Icarus |
+| worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 94.50 ns | | | flow, routed debounce |
+| worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.173 ns | | | flow, routed debounce |
+| detailed routing violations | 0 | 0 | | | flow, routed debounce |
 
-signoff prints these rows as met on the schematic, because the clock generator, the level shifters and the pad cell have no drawn layout. The core that the specification holds on its extraction (pump, bank and comparator) is extracted in every run.
+signoff prints the transistor rows as met on the schematic, because the clock generator, the level shifters, the debounce and the pad cell have no drawn layout of their own in the top cell. The core that the specification holds on its extraction (pump, bank and comparator) is extracted in every run. At fast_hot the vddd share of the power (0.39 uW) is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
 
-The project's own rows hold the repairs of the first review at every corner. The table below gives their figures from the same sign-off run, apart from the charge left on the shared node, which comes from `signoff run signoff/cotap_pump.toml`.
+The project's own rows hold the repairs of the first review and the debounced flag at every corner. The table below gives their figures from the same sign-off run, apart from the charge left on the shared node, which comes from `signoff run signoff/cotap_pump.toml`.
 
 | Figure | Row | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -55,8 +61,14 @@ The project's own rows hold the repairs of the first review at every corner. The
 | strobe fall before p2 opens | >= 20 ns | 74 ns | 59 ns | 88 ns | clockgen, schematic |
 | charge left on the shared node, range B | +-35 fC | 0.26 fC | 0.21 fC | 0.39 fC | pump_charge of cotap_pump.toml, extracted pump with schematic bank and comparator |
 | LU.b and wide-line spacing violations, drawn blocks | 0 | 0 | | | rules, drawn GDS |
+| debounced flag before and after its samples at 5.5T and 11.5T, range A | 4 of 4 | 4 | 4 | 4 | top_a, extracted core, routed debounce |
+| the same, range B | 4 of 4 | 4 | 4 | 4 | top_b, extracted core, routed debounce |
+| decisions right with range changes in mid precharge and mid share | 11 of 11 | 11 | 11 | 11 | top_range, extracted core, routed debounce |
+| debounced flag before and after its samples at 6.5T and 11.5T, with the range changes | 4 of 4 | 4 | 4 | 4 | top_range, extracted core, routed debounce |
 
 `make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.27 pF (range A) and 3.62 pF (range B) at tt, between 12.83 and 15.74 pF and between 3.26 and 4.03 pF over the corners (design notes, section 5).
+
+The datasheet (doc/datasheet.rst) describes the IP for integration, with its curves drawn by `make datasheet`, the model's parameters at every corner and an estimate of the noise of a decision.
 
 ## 2 Sign-off
 
