@@ -22,8 +22,10 @@ namespace eval figures {
     variable flag {5.5 1  11.5 0}
 
     # The range bench reads its 10 pF electrode in range B from 1.25T to
-    # 6.75T. The debounce skips the samples at 2.5T and 7.5T after the
-    # changes, so the flag follows one sample later than the decisions allow.
+    # 6.75T. The debounce skips the sample at 2.5T after the first change,
+    # so the flag rises at 6.5T, one sample later than the decisions alone
+    # allow. The sample that it skips at 7.5T still reads touched, so the
+    # flag falls at 11.5T.
     variable range_judged {1 0  2 1  3 1  4 1  5 1  6 1  7 1  8 0  9 0  10 0  11 0}
     variable range_flag   {6.5 1  11.5 0}
 }

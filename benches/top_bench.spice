@@ -53,8 +53,8 @@ altermod darea  rs = 0
 altermod dperim tt = 0
 altermod dperim rs = 0
 run
-let raw  = v(raw)
-let vddd = v(vddd)
+let raw   = v(raw)
+let vddd  = v(vddd)
 let top   = v(xdut.top)
 let touch = v(touch)
 wrdata top.dat raw vddd top touch
