@@ -89,6 +89,9 @@ MODEL_CURVE   := benches/model_curve.sv model/cotap_model.sv rtl/cotap_debounce.
 SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/sweep/$(corner)_b.dat)
 DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
 
+# A change to a netlist, a deck or a drawn block makes every run again.
+SIMULATED     := $(wildcard spice/*.spice benches/*.sp benches/*.spice) $(LAYOUTS)
+
 datasheet: datasheet-tools layout $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
 		$(DATASHEET_PNG) $(DATASHEET)/timing.dat \
 		$(foreach corner,$(CORNERS),$(DATASHEET)/noise_$(corner).log)
@@ -104,7 +107,7 @@ datasheet-tools:
 	done
 
 # The transfer curve has no model line without the model's own parameters.
-$(DATASHEET)/model_%.params:
+$(DATASHEET)/model_%.params: $(SIMULATED) benches/model.tcl benches/model_tb.sv $(MODEL_CURVE)
 	@mkdir -p $(DATASHEET)
 	$(DATASHEET_SIM) signoff/cotap.toml model --corner $* --out $(DATASHEET)/model_$* \
 		> $(DATASHEET)/model_$*.log 2>&1 \
@@ -121,7 +124,7 @@ $(DATASHEET)/model_curve_%.dat: $(DATASHEET)/model_%.params $(MODEL_CURVE) bench
 	@mv $@.tmp $@
 
 define DATASHEET_RUN
-$(DATASHEET)/$(1)_%.log:
+$(DATASHEET)/$(1)_%.log: $(SIMULATED)
 	@mkdir -p $(DATASHEET)
 	$(DATASHEET_SIM) $(2) $(1) --corner $$* $(3) --out $(DATASHEET)/$(1)_$$* > $$@.tmp 2>&1 \
 		|| { tail -5 $$@.tmp; exit 1; }
@@ -146,9 +149,9 @@ $(DATASHEET)/offset.dat: $(DATASHEET)/offset_tt.log
 # warning fails the plot.
 PLOT = gnuplot -e "$(1)" $(2) 2> $@.err && ! grep -i . $@.err || { cat $@.err; rm -f $@; exit 1; }
 
-# The sweep runs only when one of its tables is missing, since it makes 48
-# whole-circuit runs.
-$(SWEEP_DATA) &:
+# The sweep runs only when one of its tables is missing or older than what
+# it simulates, since it makes 48 whole-circuit runs.
+$(SWEEP_DATA) &: $(SIMULATED) benches/sweep.tcl
 	$(MAKE) sweep
 
 $(DATASHEET)/datasheet_transfer.png: $(foreach corner,$(CORNERS),$(DATASHEET)/model_curve_$(corner).dat) \
