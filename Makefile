@@ -47,10 +47,10 @@ sweep:
 	@for corner in $(CORNERS); do \
 	    for range in a b; do \
 	        case $$range in a) points=$(SWEEP_A); bank=$(BANK_A);; b) points=$(SWEEP_B); bank=$(BANK_B);; esac; \
-	        signoff sim benches/sweep.toml sweep_$$range --corner $$corner --at cp=$$points \
+	        signoff sim benches/top/sweep.toml sweep_$$range --corner $$corner --at cp=$$points \
 	            > build/sweep/$${corner}_$$range.log 2>&1 || exit 1; \
 	        printf '%-10s %s ' $$corner $$range; \
-	        tclsh benches/sweep.tcl build/signoff/sweep.sim.sweep_$$range/spec/sweep_$$range \
+	        tclsh benches/top/sweep.tcl build/signoff/sweep.sim.sweep_$$range/spec/sweep_$$range \
 	            $$bank build/sweep/$${corner}_$$range.dat || exit 1; \
 	    done; \
 	done
@@ -66,7 +66,7 @@ crossings: layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	        signoff sim benches/blocks/crossings.toml $$bench --corner $$corner \
 	            --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
 	            || { echo "$$bench $$corner failed"; exit 1; }; \
 	        grep -h "^$$bench $$corner:" build/crossings/$${bench}_$$corner.log; \
@@ -76,7 +76,7 @@ crossings: layout
 # debounce through the stock flow, then its routed netlist on transistors at tt
 flow:
 	tclsh flow/run.tcl build/flow
-	@signoff sim benches/debounce.toml debounce_block --corner tt > build/flow/debounce_block.log 2>&1 \
+	@signoff sim benches/blocks/debounce.toml debounce_block --corner tt > build/flow/debounce_block.log 2>&1 \
 		|| { tail -20 build/flow/debounce_block.log; exit 1; }
 	@grep -h '^debounce_block tt:' build/flow/debounce_block.log
 	@grep -Eq '^debounce_block tt:.* touch_wrong=0(,|$$)' build/flow/debounce_block.log \
@@ -85,12 +85,12 @@ flow:
 # datasheet curves from their own runs, one --out folder a run
 DATASHEET     := build/datasheet
 DATASHEET_SIM := signoff sim -j 1
-MODEL_CURVE   := benches/model_curve.sv model/cotap_model.sv rtl/cotap_debounce.sv
+MODEL_CURVE   := benches/model/model_curve.sv model/cotap_model.sv rtl/cotap_debounce.sv
 SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/sweep/$(corner)_b.dat)
 DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
 
 # A change to a netlist, a deck or a drawn block makes every run again.
-SIMULATED     := $(wildcard spice/*.spice benches/*.sp benches/*.spice) $(LAYOUTS)
+SIMULATED     := $(wildcard spice/*.spice benches/*/*.sp benches/*/*.spice) $(LAYOUTS)
 
 datasheet: datasheet-tools layout $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
 		$(DATASHEET_PNG) $(DATASHEET)/timing.dat \
@@ -107,7 +107,7 @@ datasheet-tools:
 	done
 
 # The transfer curve has no model line without the model's own parameters.
-$(DATASHEET)/model_%.params: $(SIMULATED) benches/model.tcl benches/model_tb.sv $(MODEL_CURVE)
+$(DATASHEET)/model_%.params: $(SIMULATED) benches/model/model.tcl benches/model/model_tb.sv $(MODEL_CURVE)
 	@mkdir -p $(DATASHEET)
 	$(DATASHEET_SIM) signoff/cotap.toml model --corner $* --out $(DATASHEET)/model_$* \
 		> $(DATASHEET)/model_$*.log 2>&1 \
@@ -116,8 +116,8 @@ $(DATASHEET)/model_%.params: $(SIMULATED) benches/model.tcl benches/model_tb.sv 
 		|| { echo "the model bench wrote no $(DATASHEET)/model_$*/spec/model/$*/cotap_model.params"; exit 1; }
 	cp $(DATASHEET)/model_$*/spec/model/$*/cotap_model.params $@
 
-$(DATASHEET)/model_curve_%.dat: $(DATASHEET)/model_%.params $(MODEL_CURVE) benches/datasheet.tcl
-	tclsh benches/datasheet.tcl params $< > $(DATASHEET)/model_curve_$*.args
+$(DATASHEET)/model_curve_%.dat: $(DATASHEET)/model_%.params $(MODEL_CURVE) benches/datasheet/datasheet.tcl
+	tclsh benches/datasheet/datasheet.tcl params $< > $(DATASHEET)/model_curve_$*.args
 	iverilog -g2012 -s model_curve $$(cat $(DATASHEET)/model_curve_$*.args) \
 		-o $(DATASHEET)/model_curve_$*.vvp $(MODEL_CURVE)
 	vvp -n $(DATASHEET)/model_curve_$*.vvp +out=$@.tmp > $(DATASHEET)/model_curve_$*.log
@@ -132,18 +132,18 @@ $(DATASHEET)/$(1)_%.log: $(SIMULATED)
 endef
 $(foreach bench,power_a power_b clockgen top_a,$(eval $(call DATASHEET_RUN,$(bench),signoff/cotap.toml)))
 $(eval $(call DATASHEET_RUN,offset,signoff/cotap.toml,--samples 30))
-$(eval $(call DATASHEET_RUN,resolve,benches/crossings.toml))
-$(eval $(call DATASHEET_RUN,noise,benches/datasheet.toml))
+$(eval $(call DATASHEET_RUN,resolve,benches/blocks/crossings.toml))
+$(eval $(call DATASHEET_RUN,noise,benches/datasheet/datasheet.toml))
 
 $(DATASHEET)/power.dat: $(foreach corner,$(CORNERS),$(DATASHEET)/power_a_$(corner).log $(DATASHEET)/power_b_$(corner).log)
-	tclsh benches/datasheet.tcl power $@ $(DATASHEET) $(CORNERS)
+	tclsh benches/datasheet/datasheet.tcl power $@ $(DATASHEET) $(CORNERS)
 
 $(DATASHEET)/timing.dat: $(foreach corner,$(CORNERS),$(DATASHEET)/clockgen_$(corner).log \
 		$(DATASHEET)/resolve_$(corner).log $(DATASHEET)/top_a_$(corner).log)
-	tclsh benches/datasheet.tcl timing $@ $(DATASHEET) $(CORNERS)
+	tclsh benches/datasheet/datasheet.tcl timing $@ $(DATASHEET) $(CORNERS)
 
 $(DATASHEET)/offset.dat: $(DATASHEET)/offset_tt.log
-	tclsh benches/datasheet.tcl offset $@ $(DATASHEET)/offset_tt/spec/offset 30
+	tclsh benches/datasheet/datasheet.tcl offset $@ $(DATASHEET)/offset_tt/spec/offset 30
 
 # gnuplot only warns about a missing file and draws the rest, so every
 # warning fails the plot.
@@ -151,22 +151,22 @@ PLOT = gnuplot -e "$(1)" $(2) 2> $@.err && ! grep -i . $@.err || { cat $@.err; r
 
 # The sweep runs only when one of its tables is missing or older than what
 # it simulates, since it makes 48 whole-circuit runs.
-$(SWEEP_DATA) &: $(SIMULATED) benches/sweep.tcl
+$(SWEEP_DATA) &: $(SIMULATED) benches/top/sweep.tcl
 	$(MAKE) sweep
 
 $(DATASHEET)/datasheet_transfer.png: $(foreach corner,$(CORNERS),$(DATASHEET)/model_curve_$(corner).dat) \
-		benches/datasheet_transfer.gp $(SWEEP_DATA)
+		benches/datasheet/datasheet_transfer.gp $(SWEEP_DATA)
 	@for data in $(SWEEP_DATA); do test -s $$data || { echo "no $$data"; exit 1; }; done
-	$(call PLOT,sweep='build/sweep'; curves='$(DATASHEET)'; out='$@',benches/datasheet_transfer.gp)
+	$(call PLOT,sweep='build/sweep'; curves='$(DATASHEET)'; out='$@',benches/datasheet/datasheet_transfer.gp)
 
-$(DATASHEET)/datasheet_offset.png: $(DATASHEET)/offset.dat benches/datasheet_offset.gp
-	$(call PLOT,data='$<'; out='$@',benches/datasheet_offset.gp)
+$(DATASHEET)/datasheet_offset.png: $(DATASHEET)/offset.dat benches/datasheet/datasheet_offset.gp
+	$(call PLOT,data='$<'; out='$@',benches/datasheet/datasheet_offset.gp)
 
-$(DATASHEET)/datasheet_power.png: $(DATASHEET)/power.dat benches/datasheet_power.gp
-	$(call PLOT,data='$<'; out='$@',benches/datasheet_power.gp)
+$(DATASHEET)/datasheet_power.png: $(DATASHEET)/power.dat benches/datasheet/datasheet_power.gp
+	$(call PLOT,data='$<'; out='$@',benches/datasheet/datasheet_power.gp)
 
-$(DATASHEET)/datasheet_timing.png: $(DATASHEET)/top_a_tt.log benches/datasheet_timing.gp
-	$(call PLOT,data='$(DATASHEET)/top_a_tt/spec/top_a/tt/top.dat'; out='$@',benches/datasheet_timing.gp)
+$(DATASHEET)/datasheet_timing.png: $(DATASHEET)/top_a_tt.log benches/datasheet/datasheet_timing.gp
+	$(call PLOT,data='$(DATASHEET)/top_a_tt/spec/top_a/tt/top.dat'; out='$@',benches/datasheet/datasheet_timing.gp)
 
 doc/datasheet_%.png: $(DATASHEET)/datasheet_%.png
 	cp $< $@

@@ -392,7 +392,7 @@ share switches open only after the comparator has resolved and returned to
 reset. The table below gives the timing at each corner. The clock generator
 figures come from the clockgen bench (`signoff sim signoff/cotap.toml
 clockgen --corner CORNER`, schematic clock generator and level shifters). The
-resolve time comes from the resolve bench of benches/crossings.toml at 50 mV
+resolve time comes from the resolve bench of benches/blocks/crossings.toml at 50 mV
 of overdrive (extracted comparator). Raw valid is the delay from the middle
 of the clock edge to raw at half of vddd, at the first touched (2T) and first
 untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
@@ -552,7 +552,7 @@ to 0.1 mV with vth fed through 1 kOhm, so kickback is included. The mean is
 
 The noise figures of this section are an estimate, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise
-bench (`signoff sim benches/datasheet.toml noise --corner CORNER`, extracted
+bench (`signoff sim benches/datasheet/datasheet.toml noise --corner CORNER`, extracted
 comparator) holds the strobe high at the operating point with both inputs at
 1.25 V, so the tail and the input pair conduct and the latch sits balanced.
 It runs .noise from 1 Hz to the bandwidth 1/(2 Tint) that the integration
@@ -889,13 +889,13 @@ below lists the files.
      - power by supply at every corner
    * - doc/datasheet_offset.png
      - offset histogram of 30 samples
-   * - benches/noise.sp, benches/noise.tcl
+   * - benches/datasheet/noise.sp, benches/datasheet/noise.tcl
      - noise bench and its estimate
-   * - benches/datasheet.toml
+   * - benches/datasheet/datasheet.toml
      - configuration of the noise bench
-   * - benches/datasheet.tcl
+   * - benches/datasheet/datasheet.tcl
      - tables of the runs for the curves
-   * - benches/model_curve.sv
+   * - benches/model/model_curve.sv
      - model sweep over Cp for the transfer curve
-   * - benches/datasheet_*.gp
+   * - benches/datasheet/datasheet_*.gp
      - gnuplot scripts of the curves

@@ -251,7 +251,7 @@ the kit's pad cell can't come in from its schematic as it does in
 signoff/cotap.toml. Taking it from the kit's I/O GDS made signoff check and
 extract the pad cell as a drawn cell of the block, and its extraction moved
 the untouched error of range B at tt from +0.09% to -4.7%. pump_block, which
-carries the pad cell on every pad pin, runs from benches/crossings.toml at
+carries the pad cell on every pad pin, runs from benches/blocks/crossings.toml at
 the three corners and at the crossings (section 3), and the row of the
 pump's configuration comes from pump_charge, which has no pad cell.
 
@@ -363,7 +363,7 @@ it.
 3 Crossings
 ===========
 
-Each block's shortest bench was run once through benches/crossings.toml,
+Each block's shortest bench was run once through benches/blocks/crossings.toml,
 outside CI, at the crossings of the specification's ranges. slow_cold is ss
 at 3.0 V and -40 C with wcs passives. fast_hot_low is ff at 3.0 V and 85 C
 with bcs passives. slow_bcs is ss at -40 C with bcs passives, and fast_wcs is
@@ -552,7 +552,7 @@ pad side and the electrode at every falling clk edge:
 
     Vx = ((C + c_top) VR + q + C VR) / (C + c_top + c_pad + Cp)
 
-The model bench (benches/model.tcl) takes the parameters from block runs at
+The model bench (benches/model/model.tcl) takes the parameters from block runs at
 the corner. An AC run of the bank alone gives C in each range, and an AC
 run of the pump with every switch open and the kit's pad cell gives c_pad
 at 1.25 V. A transient run of six copies of the extracted pump, bank and

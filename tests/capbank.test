@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set bench [file join $root benches capbank_block.sp]
+set bench [file join $root benches blocks capbank_block.sp]
 set cases [file join $root tests cases]
 
 # runs the bank bench around the bank of one case file

@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set bench [file join $root benches clockgen_block.sp]
+set bench [file join $root benches blocks clockgen_block.sp]
 set cases [file join $root tests cases]
 
 set figure_names {

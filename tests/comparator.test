@@ -18,7 +18,7 @@ proc run_bench {bench args} {
         kick1_up 0 kick1_down 0 kick2_up 0 kick2_down 0
     } $args]
 
-    set handle [open [file join $root benches $bench]]
+    set handle [open [file join $root benches blocks $bench]]
     set body [split [read $handle] \n]
     close $handle
 

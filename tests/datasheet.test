@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches datasheet.tcl]
+set script [file join $root benches datasheet datasheet.tcl]
 source $script
 
 proc write_file {path text} {

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases]
-set script [file join $root benches figures.tcl]
+set script [file join $root benches top figures.tcl]
 source $script
 
 proc table {names rows} {

@@ -238,7 +238,7 @@ test netlist-no-devices {a netlist of fill alone fails} -body {
 # source, and a resistor in place of the kit's inverter.
 proc run_debounce {standin} {
     global root cases
-    set handle [open [file join $root benches debounce_block.sp]]
+    set handle [open [file join $root benches blocks debounce_block.sp]]
     set body [split [read $handle] \n]
     close $handle
 

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set cases  [file join $root tests cases logic]
-set script [file join $root benches logic.tcl]
+set script [file join $root benches logic logic.tcl]
 source $script
 
 proc bench_log {name} {

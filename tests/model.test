@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases model]
-source [file join $root benches model.tcl]
+source [file join $root benches model model.tcl]
 
 proc case {name} {
     global cases

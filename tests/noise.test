@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches noise.tcl]
+set script [file join $root benches datasheet noise.tcl]
 source $script
 
 # spectrum of density(f) on a log grid, as wrdata writes it

@@ -1,12 +1,12 @@
 # =============================================================================
-# offset.test : tests of the offset bisection of benches/offset.sp
+# offset.test : tests of the offset bisection of benches/blocks/offset.sp
 # =============================================================================
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set bench [file join $root benches offset.sp]
+set bench [file join $root benches blocks offset.sp]
 set cells [file join $root tests cases comparator_behavioural.spice]
 
 # runs the offset bench around a behavioural comparator with offset vos

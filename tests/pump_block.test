@@ -6,8 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set bench  [file join $root benches pump_block.sp]
-set phases [file join $root benches pump_phases.sp]
+set bench  [file join $root benches blocks pump_block.sp]
+set phases [file join $root benches blocks pump_phases.sp]
 set cases  [file join $root tests cases]
 
 set figure_names {
@@ -63,7 +63,7 @@ set run_count 0
 # Runs the bench in a folder of its own around the stand-in pump, loads and
 # pad cell, with the parameters given and the others at their defaults. The
 # stand-ins take the place of the cells that the sign-off tool puts at the
-# deck's head, and the bench reads its phases from benches/ in that folder.
+# deck's head, and the bench reads its phases from benches/blocks/ in that folder.
 # The result is whether the run failed (a non-zero exit or an ngspice error
 # line) and the figures printed with a number.
 proc run_bench {args} {
@@ -83,8 +83,8 @@ proc run_bench {args} {
 
     set folder [makeDirectory pump_block_[incr run_count]]
     try {
-        file mkdir [file join $folder benches]
-        file copy $phases [file join $folder benches]
+        file mkdir [file join $folder benches blocks]
+        file copy $phases [file join $folder benches blocks]
 
         set handle [open [file join $folder run.sp] w]
         puts $handle "pump block bench around an ideal pump and linear loads"

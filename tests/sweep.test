@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches sweep.tcl]
+set script [file join $root benches top sweep.tcl]
 source $script
 
 # run folders as signoff writes them, one for each electrode value

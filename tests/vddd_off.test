@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
-set bench [file join $root benches vddd_off.sp]
+set bench [file join $root benches top vddd_off.sp]
 set cases [file join $root tests cases]
 
 set figure_names {idle_vdd_ua undefined_nets}

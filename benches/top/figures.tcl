@@ -2,8 +2,8 @@
 # figures.tcl : figures of the whole-circuit and power benches
 # =============================================================================
 #
-# Run after a bench as `tclsh benches/figures.tcl top C CP`,
-# `tclsh benches/figures.tcl range` or `tclsh benches/figures.tcl power`.
+# Run after a bench as `tclsh benches/top/figures.tcl top C CP`,
+# `tclsh benches/top/figures.tcl range` or `tclsh benches/top/figures.tcl power`.
 # The bench writes its table with
 # wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
 # ends the script with an error before a single figure is printed.

@@ -2,7 +2,7 @@
 # noise.tcl : noise of a decision from the comparator spectrum
 # =============================================================================
 #
-# Run after benches/noise.sp as `tclsh benches/noise.tcl`. The deck writes
+# Run after benches/datasheet/noise.sp as `tclsh benches/datasheet/noise.tcl`. The deck writes
 # noise.dat (frequency, input-referred spectrum) and contributions.txt (the
 # integrated noise of every generator) into $SIGNOFF_DIR.
 

@@ -1,8 +1,9 @@
-COTAP electrode sweep in range B
+COTAP whole circuit at the model comparison points, range B
 * =============================================================================
-* sweep_b.sp : one electrode value in range B
+* model_top_b.sp : model comparison run in range B
 * =============================================================================
 
+.param cbase = 2.5p
 .param range = 0
-.include benches/sweep_bench.spice
+.include benches/model/model_top.spice
 .end

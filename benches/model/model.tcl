@@ -191,7 +191,7 @@ proc model::icarus {root directory parameters range untouched touched} {
     }
     lappend command -Pmodel_tb.range=[expr {$range eq "a"}]
     lappend command -Pmodel_tb.c_untouched=$untouched -Pmodel_tb.c_touched=$touched
-    lappend command [file join $root benches model_tb.sv] \
+    lappend command [file join $root benches model model_tb.sv] \
         [file join $root model cotap_model.sv] [file join $root rtl cotap_debounce.sv]
     if {[catch {exec {*}$command >& $log}]} {
         error "iverilog failed, see $log"
@@ -235,18 +235,18 @@ proc model::main {} {
     cd $directory
 
     # block runs
-    set text [spice $root $directory benches/model_caps.sp]
+    set text [spice $root $directory benches/model/model_caps.sp]
     set caps [dict create]
     foreach name {c_bank_a c_bank_b c_plate_a c_plate_b c_pad} {
         dict set caps $name [value $text $name]
     }
-    set text [spice $root $directory benches/model_block.sp]
+    set text [spice $root $directory benches/model/model_block.sp]
     set points [points $text]
     set fits [dict create]
     foreach range {a b} {
         dict set fits $range [fit [dict get $points $range]]
     }
-    set text [spice $root $directory benches/offset.sp]
+    set text [spice $root $directory benches/blocks/offset.sp]
     set v_trip [expr {[value $text offset_mv] / 1000.0}]
     set parameters [parameters $fits $caps $v_trip]
 
@@ -259,7 +259,7 @@ proc model::main {} {
     # model against the whole circuit
     set pairs {}
     foreach {range untouched touched} $states {
-        set simulated [spice $root $directory benches/model_top_$range.sp]
+        set simulated [spice $root $directory benches/model/model_top_$range.sp]
         set modelled [icarus $root $directory $parameters $range $untouched $touched]
         foreach state {untouched touched} {
             set name vx_${state}_$range

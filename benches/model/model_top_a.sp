@@ -1,9 +1,9 @@
-COTAP power in range A, electrode touched
+COTAP whole circuit at the model comparison points, range A
 * =============================================================================
-* power_a.sp : power in range A, touched
+* model_top_a.sp : model comparison run in range A
 * =============================================================================
 
 .param cbase = 10p
 .param range = 1
-.include benches/power_bench.spice
+.include benches/model/model_top.spice
 .end

@@ -3,7 +3,7 @@ COTAP pump and capacitor bank, both ranges, with pad cell and comparator
 * pump_block.sp : pump and capacitor bank at one corner
 * ============================================================================
 
-.include benches/pump_phases.sp
+.include benches/blocks/pump_phases.sp
 
 .param cpa  = 10p
 .param cpb  = 2.5p

@@ -4,7 +4,7 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range_first and range_then (range_a before and after 0.25T, in units of vddd).
 
-.include benches/supplies.spice
+.include benches/top/supplies.spice
 
 * -----------------------------------------------------------------------------
 * Range and reset pins

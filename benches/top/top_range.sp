@@ -6,7 +6,7 @@ COTAP whole circuit with range changes in a precharge and in a share phase
 * range B. range_a falls at 1.25T, in mid precharge, and rises again at
 * 6.75T, in mid share.
 
-.include benches/supplies.spice
+.include benches/top/supplies.spice
 
 * range and reset pins
 Vrange range_src 0 pwl(0 {vddd} {1.25*period} {vddd} {1.25*period+edge} 0

@@ -2,8 +2,8 @@
 # sweep.tcl : Vx against the electrode and the touch threshold
 # =============================================================================
 #
-# Run after `signoff sim benches/sweep.toml sweep_a --corner tt --at cp=...`
-# as `tclsh benches/sweep.tcl RUNS C TABLE`, where RUNS is the folder that
+# Run after `signoff sim benches/top/sweep.toml sweep_a --corner tt --at cp=...`
+# as `tclsh benches/top/sweep.tcl RUNS C TABLE`, where RUNS is the folder that
 # holds one run folder for each electrode value and C the nominal bank.
 
 namespace eval sweep {

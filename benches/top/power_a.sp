@@ -1,9 +1,9 @@
-COTAP power in range B, electrode touched
+COTAP power in range A, electrode touched
 * =============================================================================
-* power_b.sp : power in range B, touched
+* power_a.sp : power in range A, touched
 * =============================================================================
 
-.param cbase = 2.5p
-.param range = 0
-.include benches/power_bench.spice
+.param cbase = 10p
+.param range = 1
+.include benches/top/power_bench.spice
 .end

@@ -3,7 +3,7 @@ COTAP model characterisation of the pump and bank, both ranges
 * model_block.sp : Vx of the converter at three electrode values
 * ============================================================================
 
-.include benches/pump_phases.sp
+.include benches/blocks/pump_phases.sp
 
 .param stop = {period + 50n}
 .param cpa1 = 5p

@@ -4,7 +4,7 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range (range_a in units of vddd).
 
-.include benches/supplies.spice
+.include benches/top/supplies.spice
 
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100

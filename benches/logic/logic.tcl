@@ -10,8 +10,8 @@ namespace eval logic {
     # bench, its figure, a count that must be above zero, and the first word
     # of the log line that each counted event prints
     variable benches {
-        benches/logic_tb.sv        failures         checks   FAIL
-        benches/logic_reset_tb.sv  unknown_outputs  samples  UNKNOWN
+        benches/logic/logic_tb.sv        failures         checks   FAIL
+        benches/logic/logic_reset_tb.sv  unknown_outputs  samples  UNKNOWN
     }
 }
 

@@ -3,7 +3,7 @@ COTAP pump charge left on the shared node, both ranges
 * pump_charge.sp : charge left on top by the switches
 * ============================================================================
 
-.include benches/pump_phases.sp
+.include benches/blocks/pump_phases.sp
 
 .param cpa    = 10p
 .param cpb    = 2.5p

@@ -4,7 +4,7 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range (range_a in units of vddd, held from the start).
 
-.include benches/supplies.spice
+.include benches/top/supplies.spice
 
 * range and reset pins
 Vrange range_src 0 {range*vddd}

@@ -4,5 +4,5 @@ COTAP electrode sweep in range A
 * =============================================================================
 
 .param range = 1
-.include benches/sweep_bench.spice
+.include benches/top/sweep_bench.spice
 .end

@@ -1,9 +1,9 @@
-COTAP whole circuit at the model comparison points, range B
+COTAP power in range B, electrode touched
 * =============================================================================
-* model_top_b.sp : model comparison run in range B
+* power_b.sp : power in range B, touched
 * =============================================================================
 
 .param cbase = 2.5p
 .param range = 0
-.include benches/model_top.spice
+.include benches/top/power_bench.spice
 .end

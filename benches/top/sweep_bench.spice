@@ -4,7 +4,7 @@
 * The deck that includes this file sets range (range_a in units of vddd). The
 * electrode value cp comes from the sweep.
 
-.include benches/supplies.spice
+.include benches/top/supplies.spice
 
 .param cp = 10p
 .csparam period = {period}

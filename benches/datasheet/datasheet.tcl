@@ -3,13 +3,13 @@
 # =============================================================================
 #
 # Run from the project's root as
-#   tclsh benches/datasheet.tcl params FILE
-#   tclsh benches/datasheet.tcl power TABLE ROOT CORNER...
-#   tclsh benches/datasheet.tcl offset TABLE FOLDER COUNT
-#   tclsh benches/datasheet.tcl timing TABLE ROOT CORNER...
+#   tclsh benches/datasheet/datasheet.tcl params FILE
+#   tclsh benches/datasheet/datasheet.tcl power TABLE ROOT CORNER...
+#   tclsh benches/datasheet/datasheet.tcl offset TABLE FOLDER COUNT
+#   tclsh benches/datasheet/datasheet.tcl timing TABLE ROOT CORNER...
 # where ROOT holds one --out folder a run, named BENCH_CORNER.
 
-source [file join [file dirname [file normalize [info script]]] figures.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] top figures.tcl]
 
 namespace eval datasheet {
     variable required {c_a c_b c_top_a c_top_b c_pad q_a q_b v_trip}
