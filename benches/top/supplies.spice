@@ -4,19 +4,23 @@
 
 .include spice/cotap.spice
 
-.param period = {1/32768}
-.param edge   = 5n
+.param period    = {1/32768}
+.param edge      = 5n
+.param clk_high  = {period/2}
+.param clk_edge  = {edge}
+.param vr_source = 1k
 
 * supplies and references
 Vvdd   vdd     0 {vdd}
 Vvddd  vddd    0 {vddd}
 Vvr    vr_src  0 1.5
-Rvr    vr_src  vr 1k
+Rvr    vr_src  vr {vr_source}
 Vvth   vth_src 0 1.25
 Rvth   vth_src vth 1k
 
-* The clock starts high, so the first phase is a precharge.
-Vclk   clk_src 0 pulse({vddd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+* The clock starts high, so the first phase is a precharge. A deck may set
+* clk_high and clk_edge after its includes.
+Vclk   clk_src 0 pulse({vddd} 0 {clk_high} {clk_edge} {clk_edge} {period-clk_high-clk_edge} {period})
 Rclk   clk_src clk 100
 
 Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap

@@ -6,7 +6,8 @@
 
 .include benches/top/supplies.spice
 
-.param cp = 10p
+.param cp         = 10p
+.param run_length = {3.3*period}
 .csparam period = {period}
 .csparam vddd   = {vddd}
 
@@ -22,7 +23,7 @@ Cpanel panel   0 {cp}
 * Run and figures
 * -----------------------------------------------------------------------------
 .save v(raw) v(xdut.top)
-.tran 20n {3.3*period}
+.tran 20n {run_length}
 
 .control
 * the kit's antenna diode, as in the top benches

@@ -4,6 +4,9 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range_first and range_then (range_a before and after 0.25T, in units of vddd).
 
+.param rst_release = {0.4*period}
+.param run_length  = {12.3*period}
+
 .include benches/top/supplies.spice
 
 * -----------------------------------------------------------------------------
@@ -15,7 +18,7 @@
 Vrange range_src 0 pwl(0 {range_first*vddd} {0.25*period} {range_first*vddd}
 +                      {0.25*period+edge} {range_then*vddd})
 Rrange range_src range_a 100
-Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
+Vrst   rst_src   0 pwl(0 0 {rst_release} 0 {rst_release+edge} {vddd})
 Rrst   rst_src   rst_n 100
 
 * -----------------------------------------------------------------------------
@@ -36,7 +39,7 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7
 * Run
 * -----------------------------------------------------------------------------
 .save v(raw) v(touch) v(vddd) v(xdut.top)
-.tran 20n {12.3*period}
+.tran 20n {run_length}
 
 .control
 set wr_singlescale
