@@ -201,6 +201,39 @@ test power-sign {a source that takes current back counts as negative power} -bod
 } -result -0.33000
 
 # -----------------------------------------------------------------------------
+# Duty bench: 40% clock, flag sampled at 5.4T
+# -----------------------------------------------------------------------------
+
+test duty-right {known answer: five decisions and the flag rising at 5.4T} -body {
+    lassign [run_script duty_right.dat top.dat duty] status output
+    list $status [regexp -line {^raw_right = 5$} $output] \
+        [regexp -line {^touch_right = 2$} $output] \
+        [regexp -line {^touch_0515 = 0$} $output] [regexp -line {^touch_0565 = 1$} $output]
+} -result {0 1 1 1 1}
+
+test duty-late {a flag two samples late scores one check} -body {
+    lassign [run_script duty_late.dat top.dat duty] status output
+    list $status [regexp -line {^raw_right = 5$} $output] \
+        [regexp -line {^touch_right = 1$} $output] [regexp -line {^touch_0565 = 0$} $output]
+} -result {0 1 1 1}
+
+test duty-early {decisions and flag one period early lose a decision and a check} -body {
+    lassign [run_script duty_early.dat top.dat duty] status output
+    list $status [regexp -line {^raw_right = 4$} $output] [regexp -line {^decision_01 = 1$} $output] \
+        [regexp -line {^touch_right = 1$} $output] [regexp -line {^touch_0515 = 1$} $output]
+} -result {0 1 1 1 1}
+
+test duty-missing {no table: the duty figures fail and print nothing} -body {
+    lassign [run_script "" top.dat duty] status output
+    list $status [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test duty-short-run {a duty run that ended before 5.65T fails} -body {
+    set rows {{0 0 1.2 0} {170e-6 1.2 1.2 0}}
+    figures::touch [table {time raw vddd touch} $rows] $figures::duty_flag
+} -returnCodes error -match glob -result {time * lies outside the table}
+
+# -----------------------------------------------------------------------------
 # Missing and garbled input
 # -----------------------------------------------------------------------------
 

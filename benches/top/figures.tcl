@@ -3,7 +3,7 @@
 # =============================================================================
 #
 # Run after a bench as `tclsh benches/top/figures.tcl top C CP`,
-# `tclsh benches/top/figures.tcl range` or `tclsh benches/top/figures.tcl power`.
+# `tclsh benches/top/figures.tcl range`, `... duty` or `... power`.
 # The bench writes its table with
 # wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
 # ends the script with an error before a single figure is printed.
@@ -28,6 +28,11 @@ namespace eval figures {
     # flag falls at 11.5T.
     variable range_judged {1 0  2 1  3 1  4 1  5 1  6 1  7 1  8 0  9 0  10 0  11 0}
     variable range_flag   {6.5 1  11.5 0}
+
+    # The duty bench samples on the falling edge at 0.4T, so the flag rises
+    # at 5.4T. Its run ends at 5.8T.
+    variable duty_judged {1 0  2 1  3 1  4 1  5 1}
+    variable duty_flag   {5.4 1}
 }
 
 # -----------------------------------------------------------------------------
@@ -273,11 +278,16 @@ proc figures::main {arguments} {
             set result [concat [decisions $table $figures::range_judged] \
                 [touch $table $figures::range_flag]]
         }
+        duty {
+            set table [read_table [file join $env(SIGNOFF_DIR) top.dat]]
+            set result [concat [decisions $table $figures::duty_judged] \
+                [touch $table $figures::duty_flag]]
+        }
         power {
             set result [power [read_table [file join $env(SIGNOFF_DIR) power.dat]]]
         }
         default {
-            error "usage: figures.tcl top C CP | range | power"
+            error "usage: figures.tcl top C CP | range | duty | power"
         }
     }
     foreach {name value} $result {

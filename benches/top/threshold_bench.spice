@@ -1,0 +1,9 @@
+* =============================================================================
+* threshold_bench.spice : range B with a fixed 3.9 pF electrode
+* =============================================================================
+
+.param range = 0
+.include benches/top/sweep_bench.spice
+
+.param cp         = 3.9p
+.param run_length = {6.3*period}
