@@ -5,11 +5,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
+PADCELL := build/padcell/sg13g2_IOPadAnalog_wiring.spice
 
-.PHONY: sim logic layout pictures sweep crossings flow datasheet datasheet-tools test
+.PHONY: sim logic layout padcell pictures sweep crossings offset flow datasheet datasheet-tools test
 
 # whole circuit and power at the typical corner
-sim:
+sim: layout $(PADCELL)
 	signoff sim signoff/cotap.toml top_a --corner tt
 	signoff sim signoff/cotap.toml power_a --corner tt
 
@@ -25,6 +26,15 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# pad metal and wiring of the kit's analog pad cell, from its drawn layout
+padcell: $(PADCELL)
+
+$(PADCELL): layout/padcell.tcl benches/top/padcell.tcl
+	@mkdir -p build/padcell
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/padcell.tcl </dev/null > build/padcell/extract.log 2>&1 \
+		|| { tail -20 build/padcell/extract.log; exit 1; }
+	tclsh benches/top/padcell.tcl build/padcell/sg13g2_IOPadAnalog_flat.spice $@
 
 # pictures of the drawn blocks
 PICTURES := $(patsubst build/layout/%.gds,build/doc/%.png,$(LAYOUTS))
@@ -42,7 +52,7 @@ SWEEP_B  := 1.25p,1.875p,2.5p,3.125p,3.75p,5p,6.25p,7.5p
 BANK_A   := 10p
 BANK_B   := 2.5p
 
-sweep:
+sweep: layout $(PADCELL)
 	@mkdir -p build/sweep
 	@for corner in $(CORNERS); do \
 	    for range in a b; do \
@@ -62,7 +72,7 @@ BLOCK_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_b
 # the shortest whole-circuit bench that judges the routed debounce
 CROSSING_BENCHES := $(BLOCK_BENCHES) top_range
 
-crossings: layout
+crossings: layout $(PADCELL)
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
@@ -90,9 +100,9 @@ SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/s
 DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
 
 # A change to a netlist, a deck or a drawn block makes every run again.
-SIMULATED     := $(wildcard spice/*.spice benches/*/*.sp benches/*/*.spice) $(LAYOUTS)
+SIMULATED     := $(wildcard spice/*.spice benches/*/*.sp benches/*/*.spice) $(LAYOUTS) $(PADCELL)
 
-datasheet: datasheet-tools layout $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
+datasheet: datasheet-tools layout $(PADCELL) $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
 		$(DATASHEET_PNG) $(DATASHEET)/timing.dat \
 		$(foreach corner,$(CORNERS),$(DATASHEET)/noise_$(corner).log)
 	@cat $(DATASHEET)/power.dat $(DATASHEET)/timing.dat
@@ -142,6 +152,13 @@ $(DATASHEET)/timing.dat: $(foreach corner,$(CORNERS),$(DATASHEET)/clockgen_$(cor
 		$(DATASHEET)/resolve_$(corner).log $(DATASHEET)/top_a_$(corner).log)
 	tclsh benches/datasheet/datasheet.tcl timing $@ $(DATASHEET) $(CORNERS)
 
+# comparator offset from 30 fixed-seed mismatch samples at every corner
+offset: layout $(foreach corner,$(CORNERS),$(DATASHEET)/offset_$(corner).dat)
+	@for corner in $(CORNERS); do echo "$$corner: $$(head -1 $(DATASHEET)/offset_$$corner.dat)"; done
+
+$(DATASHEET)/offset_%.dat: $(DATASHEET)/offset_%.log
+	tclsh benches/datasheet/datasheet.tcl offset $@ $(DATASHEET)/offset_$*/spec/offset 30
+
 $(DATASHEET)/offset.dat: $(DATASHEET)/offset_tt.log
 	tclsh benches/datasheet/datasheet.tcl offset $@ $(DATASHEET)/offset_tt/spec/offset 30
 
@@ -172,7 +189,7 @@ doc/datasheet_%.png: $(DATASHEET)/datasheet_%.png
 	cp $< $@
 
 # what CI runs, after the list of open items
-test: layout flow
+test: layout $(PADCELL) flow
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	tclsh tests/run.tcl $(CONFIGS)

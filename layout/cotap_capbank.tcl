@@ -3,7 +3,7 @@
 # =============================================================================
 
 # MIM side of the pad compensation, kept equal to the schematic's
-set compensation_side 12.6
+set compensation_side 21.1
 
 # unit, plate spacing and strap width
 set unit_side 28.8

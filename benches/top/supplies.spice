@@ -26,10 +26,14 @@ Rclk   clk_src clk 100
 Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
 
 * The electrode pin sits on the kit's analog pad cell. The IP takes the pad
-* from the cell's core side, and the panel joins at the bond pad.
+* from the cell's core side, and the panel joins at the bond pad. The kit's
+* schematic of the cell holds its ESD devices only, so the pad metal and the
+* wiring come beside it from an extraction of the kit's layout (make padcell).
 .global sub!
+.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
 Vsub     sub!  0 0
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
+Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
 
 * touch drives one standard-cell input of the microcontroller
 Xtouch_load touch_b touch vddd 0 sg13g2_inv_1

@@ -1,0 +1,8 @@
+* =============================================================================
+* padcell_wiring.spice : empty stand-in for the pad cell's wiring
+* =============================================================================
+* The tests' stand-in pad cells carry their capacitance themselves, so the
+* wiring that the benches hang beside them adds nothing here.
+
+.subckt sg13g2_IOPadAnalog_wiring vss vdd iovss iovdd pad padres
+.ends sg13g2_IOPadAnalog_wiring
