@@ -80,6 +80,9 @@ proc run_bench {args} {
     try {
         set handle [open [file join $folder run.sp] w]
         puts $handle "clockgen bench around a behavioural clock generator"
+        # The deck takes its options from the sign-off tool. The stand-in
+        # needs only gear and the operating point from gmin stepping.
+        puts $handle ".option method=gear reltol=1e-4 noopiter"
         dict for {name value} $values {
             puts $handle ".param $name = $value"
         }

@@ -50,11 +50,6 @@ Cstrobe  strobe 0  30f
 Crnga    rnga   0  30f
 Crngab   rngab  0  30f
 
-* The first direct Newton step of the operating point returns NaN with the
-* kit's OSDI models and spoils the gmin stepping that follows, so the bench
-* starts from gmin stepping.
-.options method=gear reltol=1e-4 noopiter
-
 .control
 save v(clk) v(rng) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(strobe)
 +    v(rnga) v(rngab) i(vvddcg) i(vvddls) i(vvddd)
