@@ -80,7 +80,7 @@ set nmos_row {
 
 # Metal3 tracks, one a net, in four channels: nmos gates below the nmos row,
 # nmos and pmos drains and sources between the rows, pmos gates above.
-set pitch 0.7
+set pitch 0.6
 set gap   0.6
 set channel(nmos_gate)  {in outb}
 set channel(nmos_drain) {vss outb out}
@@ -100,7 +100,10 @@ set tap_high  0.6
 set bar       0.6
 set clear     1.6
 set left_x1   [expr {$bar + $clear}]
-set domain_width  3.0
+# Each column is at least 6 um wide: room for its vddd link beside the
+# source stubs, and a cell wider than tall, whose picture in doc/ stays
+# under 100 kB.
+set domain_width  6.0
 
 set base(nmos_gate) [expr {$tap_high + 0.8}]
 set nmos_bottom [expr {[track_y nmos_gate [llength $channel(nmos_gate)]] + 0.4}]

@@ -86,7 +86,7 @@ set nmos_row {
 
 # Metal3 tracks, one a net, in four channels: nmos gates below the nmos row,
 # nmos and pmos drains and sources between the rows, pmos gates above.
-set pitch 0.7
+set pitch 0.6
 set gap   0.6
 set channel(nmos_gate)  {in inb nodeb nodea}
 set channel(nmos_drain) {vss inb nodea nodeb out outb}
@@ -106,6 +106,7 @@ set tap_high  0.6
 set bar       0.6
 set clear     1.6
 set left_x1   [expr {$bar + $clear}]
+# at least 3 um a domain, room for its supply link beside the source stubs
 set domain_width  3.0
 
 set base(nmos_gate) [expr {$tap_high + 0.8}]
