@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
-PADCELL := build/padcell/sg13g2_IOPadAnalog_wiring.spice
+PADCELL := build/padcell/padcell_wiring.spice
 
 .PHONY: sim logic layout padcell pictures sweep crossings offset flow datasheet datasheet-tools test
 

@@ -1,5 +1,5 @@
 * =============================================================================
-* cotap.spice : COTAP top level with estimated wire loads
+* cotap.spice : COTAP top level with estimated routing
 * =============================================================================
 
 .subckt cotap vdd vddd vss vr vth pad clk range_a rst_n raw touch
@@ -23,8 +23,13 @@ Xleveldown  dec raw vddd vss cotap_leveldown
 Xdebounce   clk rst_n range_a raw touch vddd vss cotap_debounce
 
 * -----------------------------------------------------------------------------
-* Wire loads of cotap_clockgen and the level shifters
+* Routing between blocks
 * -----------------------------------------------------------------------------
+* No drawn block holds these wires, so they stay until the top cell is drawn.
+* top runs from the pump over the bank to the comparator, pad and vr from the
+* pins to the pump, bot and sec between the pump and the bank. The phases,
+* the range and the strobe run from the clock generator to the pump and the
+* comparator, clk_hv and rng_hv from the shifters to the clock generator.
 Xwire_p1    p1     vss cparasitic c=15f
 Xwire_p1b   p1b    vss cparasitic c=15f
 Xwire_p1d   p1d    vss cparasitic c=15f
@@ -36,13 +41,6 @@ Xwire_rngab rngab  vss cparasitic c=10f
 Xwire_strb  strobe vss cparasitic c=10f
 Xwire_clk   clk_hv vss cparasitic c=5f
 Xwire_rng   rng_hv vss cparasitic c=5f
-
-* -----------------------------------------------------------------------------
-* Routing between blocks
-* -----------------------------------------------------------------------------
-* No drawn block holds these wires, so they stay when the blocks are drawn.
-* top runs from the pump over the bank to the comparator, pad and vr from the
-* pins to the pump, bot and sec between the pump and the bank.
 Xwire_top   top    vss cparasitic c=20f
 Xwire_bot   bot    vss cparasitic c=10f
 Xwire_sec   sec    vss cparasitic c=10f

@@ -49,8 +49,8 @@ test known-pairs {inner nets count to vss and supplies keep their own pairs} -bo
 
 test known-subcircuit {the subcircuit takes the pad cell's port order} -body {
     lassign [run_script padcell_known.spice] status output text
-    list [regexp -line {^\.subckt sg13g2_IOPadAnalog_wiring vss vdd iovss iovdd pad padres$} $text] \
-        [regexp -line {^\.ends sg13g2_IOPadAnalog_wiring$} $text]
+    list [regexp -line {^\.subckt padcell_wiring vss vdd iovss iovdd pad padres$} $text] \
+        [regexp -line {^\.ends padcell_wiring$} $text]
 } -result {1 1}
 
 test units {values in pF, fF and plain farads agree} -body {

@@ -86,7 +86,7 @@ proc run_bench {args} {
         file mkdir [file join $folder benches blocks]
         file mkdir [file join $folder build padcell]
         file copy [file join $cases padcell_wiring.spice] \
-            [file join $folder build padcell sg13g2_IOPadAnalog_wiring.spice]
+            [file join $folder build padcell padcell_wiring.spice]
         file copy $phases [file join $folder benches blocks]
 
         set handle [open [file join $folder run.sp] w]

@@ -64,7 +64,7 @@ proc run_bench {args} {
         file mkdir [file join $folder spice]
         file mkdir [file join $folder build padcell]
         file copy [file join $cases padcell_wiring.spice] \
-            [file join $folder build padcell sg13g2_IOPadAnalog_wiring.spice]
+            [file join $folder build padcell padcell_wiring.spice]
         if {$top ne ""} {
             set handle [open [file join $folder spice cotap.spice] w]
             puts $handle ".include [file join $cases $top]"

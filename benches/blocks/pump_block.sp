@@ -16,7 +16,7 @@ COTAP pump and capacitor bank, both ranges, with pad cell and comparator
 
 * The pad cell's rppd resistors take the substrate as their third terminal.
 .global sub!
-.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
+.include build/padcell/padcell_wiring.spice
 Vsub  sub!  0  0
 
 * ============================================================================
@@ -33,7 +33,7 @@ Xbank    top bot sec 0 cotap_capbank
 Xpump    top bot sec pad vr p1 p1b p1d p1db p2 p2b p2 p2b rnga rngab vdd 0 cotap_pump
 Ctop     top      0         {ctop}
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
-Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
+Xpadwire 0 vddd 0 vdd bondpad pad padcell_wiring
 Rpanel   bondpad  electrode 1k
 Rvth     vth_s    vth       1k
 Xcmp     top      vth       strobe dec vdd 0 cotap_comparator

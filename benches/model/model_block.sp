@@ -40,14 +40,14 @@ Rvr      vr_s     vr        1k
 Xbank    top bot sec 0 cotap_capbank
 Xpump    top bot sec pad vr p1 p1b p1d p1db p2 p2b p2 p2b rnga rngab vdd 0 cotap_pump
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
-Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
+Xpadwire 0 vddd 0 vdd bondpad pad padcell_wiring
 Rpanel   bondpad  electrode 1k
 Rvth     vth_s    vth       1k
 Xcmp     top      vth       strobe dec vdd 0 cotap_comparator
 .ends model_copy
 
 .global sub!
-.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
+.include build/padcell/padcell_wiring.spice
 Vsub  sub!  0  0
 
 * Electrode values of 0.5 C, 1.5 C and 3 C. The whole-circuit runs that the

@@ -34,9 +34,9 @@ Vbot   bot   0  0
 Vvr    vr    0  {vref}
 Xpump  top bot sec pad vr off vdd off vdd off vdd off vdd off vdd vdd 0 cotap_pump
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
-Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
+Xpadwire 0 vddd 0 vdd bondpad pad padcell_wiring
 .global sub!
-.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
+.include build/padcell/padcell_wiring.spice
 Vsub   sub!  0  0
 
 .control

@@ -93,13 +93,13 @@ proc padcell::write_subcircuit {pairs path} {
     puts $handle "* kit's layout of sg13g2_IOPadAnalog. It sits beside the kit's schematic"
     puts $handle "* of the cell, which holds the ESD devices only."
     puts $handle ""
-    puts $handle ".subckt sg13g2_IOPadAnalog_wiring $ports"
+    puts $handle ".subckt padcell_wiring $ports"
     dict for {ends farads} $pairs {
         lassign $ends first second
         puts $handle [format "C%-14s %-7s %-7s %.4gf" ${first}_$second $first $second \
             [expr {$farads * 1e15}]]
     }
-    puts $handle ".ends sg13g2_IOPadAnalog_wiring"
+    puts $handle ".ends padcell_wiring"
     close $handle
     file rename -force $path.tmp $path
 }

@@ -30,10 +30,10 @@ Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
 * schematic of the cell holds its ESD devices only, so the pad metal and the
 * wiring come beside it from an extraction of the kit's layout (make padcell).
 .global sub!
-.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
+.include build/padcell/padcell_wiring.spice
 Vsub     sub!  0 0
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
-Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
+Xpadwire 0 vddd 0 vdd bondpad pad padcell_wiring
 
 * touch drives one standard-cell input of the microcontroller
 Xtouch_load touch_b touch vddd 0 sg13g2_inv_1

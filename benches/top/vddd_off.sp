@@ -33,10 +33,10 @@ Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
 
 * electrode on the kit's pad cell, untouched
 .global sub!
-.include build/padcell/sg13g2_IOPadAnalog_wiring.spice
+.include build/padcell/padcell_wiring.spice
 Vsub     sub!    0 0
 Xpadcell 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog
-Xpadwire 0 vddd 0 vdd bondpad pad sg13g2_IOPadAnalog_wiring
+Xpadwire 0 vddd 0 vdd bondpad pad padcell_wiring
 Rpanel   bondpad panel 1k
 Cpanel   panel   0 2.5p
 

@@ -4,5 +4,5 @@
 * The tests' stand-in pad cells carry their capacitance themselves, so the
 * wiring that the benches hang beside them adds nothing here.
 
-.subckt sg13g2_IOPadAnalog_wiring vss vdd iovss iovdd pad padres
-.ends sg13g2_IOPadAnalog_wiring
+.subckt padcell_wiring vss vdd iovss iovdd pad padres
+.ends padcell_wiring

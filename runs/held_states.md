@@ -36,3 +36,18 @@ start, 6.3 periods.
 The last row of each table shows that the deck's own `.option trtol=7`
 restores the landed step control, so benches/top/reproducers.toml can run
 both cases at the landed options after any later change.
+
+## Routed debounce alone
+
+The 25 cells of spice/cotap_debounce.spice with the stimulus of the duty
+case (benches/blocks/debounce_hold.sp, 6 periods), one run each, about 90 s.
+
+| Options                    | count_0_ at 5.2T | touch at 5.65T | Accepted step at 5.0005T |
+|----------------------------|------------------|----------------|---------------------------|
+| trtol=7 (the landed value) | 0 V (lost)       | 0 V (wrong)    | 0.32 ns, in which count_0_ and count_1_ both fell from 1.2 V to below 0.07 V |
+| trtol=1                    | 1.2 V            | 1.2 V          | steps of 1 to 5 ps through the same edge, no state lost |
+
+At trtol=7 the step that loses both registers ends 16.7 ns into the rising
+clk edge, with clk at 0.37 V. The leaf clock inverters of both registers
+(net7, net8) switch only at 5.00089T, 11.7 ns later, so no clock reached
+the registers when they changed state.
