@@ -66,21 +66,22 @@ sweep: layout $(PADCELL)
 	done
 
 # each block's shortest bench at the crossings of the ranges, once
-CROSSINGS := slow_cold fast_hot_low slow_bcs_low slow_bcs_high fast_wcs_low fast_wcs_high
-BLOCK_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block
+CROSSINGS        := slow_cold,fast_hot_low,slow_bcs_low,slow_bcs_high,fast_wcs_low,fast_wcs_high
+CROSSING_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block top_range
 
-# the shortest whole-circuit bench that judges the routed debounce
-CROSSING_BENCHES := $(BLOCK_BENCHES) top_range
+# the supplies apart, with the benches that hang on both domains
+SPLIT_CROSSINGS  := slow_cold_split,fast_hot_split,slow_hot
+SPLIT_BENCHES    := clockgen top_range resolve vddd_off
+CROSSING_JOBS    ?= 6
 
 crossings: layout $(PADCELL)
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSINGS); do \
-	        signoff sim benches/blocks/crossings.toml $$bench --corner $$corner \
-	            --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
-	            || { echo "$$bench $$corner failed"; exit 1; }; \
-	        grep -h "^$$bench $$corner:" build/crossings/$${bench}_$$corner.log; \
-	    done; \
+	@for run in $(foreach bench,$(CROSSING_BENCHES),$(bench)@$(CROSSINGS)) \
+	        $(foreach bench,$(SPLIT_BENCHES),$(bench)@$(SPLIT_CROSSINGS)); do \
+	    bench=$${run%%@*}; corners=$${run#*@}; out=build/crossings/$${bench}_$${corners%%,*}; \
+	    signoff sim -j $(CROSSING_JOBS) benches/blocks/crossings.toml $$bench --corner $$corners \
+	        --out $$out > $$out.log 2>&1 || { echo "$$bench at $$corners failed"; exit 1; }; \
+	    grep -h "^$$bench [a-z_]*:" $$out.log; \
 	done
 
 # debounce through the stock flow, then its routed netlist on transistors at tt

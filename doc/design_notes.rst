@@ -316,6 +316,84 @@ debounce in the first precharge, as an integrator does at power-up. The
 test is every power run at every corner and `make sweep`, whose 48 runs
 finished.
 
+1.27 Held registers lost and runs stopped by the step control
+--------------------------------------------------------------
+
+With a clock that is high for 0.4T and has 50 ns edges (range B, the
+electrode joined as in top_b), the flag never rose in the whole circuit at
+tt, where it must rise at the sample of 5.4T. A range B run with a fixed
+3.9 pF electrode stopped at 6.0T with 'timestep too small, trouble with node
+vr'. Both ran at the landed options (method=gear reltol=1e-5 noopiter).
+
+The routed debounce alone shows the first failure in 90 s
+(benches/blocks/debounce_hold.sp). Its registers count_0_ and count_1_ both
+fell from 1.2 V to below 0.07 V within one accepted time step of 0.32 ns,
+16.7 ns into the rising clk edge at 5T, with clk at 0.37 V. The leaf clock
+inverters that clock both registers switch 11.7 ns later, so nothing drove
+the registers when they changed state. The same deck with trtol=1 steps
+through that edge in steps of 1 to 5 ps, keeps both states and sets the flag
+at 5.401T. ngspice accepts a step once the truncation-error estimate of every
+capacitive state is below trtol times its tolerance. For a state that holds
+less charge than chgtol (1e-14 C, above the few fC of a standard cell's inner
+node), that tolerance is set by chgtol and not by the node's own charge, and
+trtol (7 by default) scales it further. Both cases passed with either of the
+two changes that tighten only this test: trtol=1 (1.3 to 1.4 times the CPU
+time) and chgtol=1e-16 (1.8 times). reltol alone did not help (1.20 and the
+review runs at reltol 1e-4). Which state of the kit's OSDI models carries
+the jump was not traced further.
+
+Every run of signoff/cotap.toml now adds trtol=1 to its options. The cases
+stay as reproducers in benches/top/reproducers.toml, each with a twin deck
+that sets trtol back to 7 in its own option line, so they can be run at the
+landed options after any change. runs/held_states.md records every run. The
+first case is the bench top_duty, with rows duty_decisions, duty_touch and
+duty_decisions_typical at every corner.
+
+1.28 Pad cell without its pad metal
+-----------------------------------
+
+The kit's schematic of sg13g2_IOPadAnalog holds its ESD devices only, and
+its bondpad model is empty. A flat Magic extraction of the cell's layout
+(`make padcell`, layout/padcell.tcl) puts 421 fF of pad metal and wiring on
+the bond-pad net (300 fF to vss with the clamps' gates and guard rings,
+101 fF to iovdd, 20 fF to vdd) and 10 fF on padres. benches/top/padcell.tcl
+writes these as the subcircuit padcell_wiring, which every whole-circuit,
+power and model bench and pump_block hang beside the kit's cell. A missing
+or unreadable extraction stops the build. The compensation MIM beside the
+fixed section of the bank grew from 12.6 um to 21.1 um (0.240 pF to
+0.671 pF), so C less the electrode again matches what the pad side takes in
+the share phase. The bank's rows in signoff/cotap_capbank.toml follow the
+new nominal values with the same rule as before (the cap corners' 10% and
+2% for wiring).
+
+1.29 Clock generator bench at reltol 1e-4
+-----------------------------------------
+
+benches/blocks/clockgen_block.sp carried its own option line with reltol
+1e-4, which ngspice applied after the configuration's, so the clockgen rows
+of signoff/cotap.toml ran at reltol 1e-4 and not at the 1e-5 that 1.20 gives
+for every whole-circuit run. The line is gone and the deck runs at the
+configuration's options. Its tests keep a line of their own for the
+behavioural stand-in, which needs only gear and noopiter.
+
+1.30 Gate contacts of narrow kit devices
+----------------------------------------
+
+At the widths of the clock generator and the level shifters (0.3 um and
+0.5 um), the kit's MOS generators put the gate contact 0.16 um from the
+drain and source contacts, which fails M1.b, M2.b and V1.b. The clock
+generator draws every device with gate_to_polycont 0.3. The level shifters'
+two narrow lv nmos are drawn without the generator's contact and get their
+own poly contact 0.45 um below the diffusion.
+
+1.31 Pad wiring named as a kit cell
+-----------------------------------
+
+The first pad wiring subcircuit was named sg13g2_IOPadAnalog_wiring, and
+signoff took every name with the kit's prefix for a kit cell and looked for
+its schematic, so every whole-circuit run gave no figure. The subcircuit is
+now padcell_wiring.
+
 2 Accuracy budget
 =================
 
@@ -615,3 +693,34 @@ largest error is in range B untouched at every corner, where the routing
 estimates of the top netlist (20 fF on top, 10 fF on pad) are left out of
 the block runs, so a slip in them reaches the comparison and not the
 parameters.
+
+8 Simulator options
+===================
+
+Every whole-circuit run takes its options from the [spice] line of
+signoff/cotap.toml. The block benches of the comparator and the pump set
+their own line with the same reltol. The table below gives the reason for
+each option.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Reason
+   * - method=gear
+     - The converter's nodes are switched by steps (the share and precharge
+       edges), and the trapezoidal rule rings on such steps. Every run of
+       the project since the first whole circuit has used gear, and the
+       trapezoidal rule was tried only in the single runs of 1.4 and 1.20.
+   * - reltol=1e-5
+     - At 1e-4 held decisions were lost and runs stopped at regenerative
+       edges (1.4, 1.8, 1.20).
+   * - trtol=1
+     - At the default of 7 the truncation-error test passed steps in which
+       held registers lost their state, and a threshold run stopped (1.27).
+   * - noopiter
+     - The first direct Newton step of the operating point returned NaN
+       with the kit's OSDI models (1.3).
+   * - altermod of the antenna diodes (tt and rs of darea and dperim at 0)
+     - The diodes' forward parameters stopped runs with 'timestep too
+       small', and these diodes are never forward biased (1.10).
