@@ -3,7 +3,8 @@
 # =============================================================================
 #
 # Run after a bench as `tclsh benches/top/figures.tcl top C CP`,
-# `tclsh benches/top/figures.tcl range` or `tclsh benches/top/figures.tcl power`.
+# `tclsh benches/top/figures.tcl vr C CP`, `tclsh benches/top/figures.tcl range`
+# or `tclsh benches/top/figures.tcl power`.
 # The bench writes its table with
 # wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
 # ends the script with an error before a single figure is printed.
@@ -28,6 +29,10 @@ namespace eval figures {
     # flag falls at 11.5T.
     variable range_judged {1 0  2 1  3 1  4 1  5 1  6 1  7 1  8 0  9 0  10 0  11 0}
     variable range_flag   {6.5 1  11.5 0}
+
+    # The VR bench is touched until 2.25T. Its current is taken over the
+    # second period, the first one that starts from a touched share.
+    variable vr_judged {1 1  2 1  3 0}
 }
 
 # -----------------------------------------------------------------------------
@@ -150,6 +155,47 @@ proc figures::mean_product {table first second t0 t1} {
     return [expr {$sum / ($t1 - $t0)}]
 }
 
+# mean of one column between t0 and t1, by trapezoids
+proc figures::mean {table name t0 t1} {
+    set index [column $table $name]
+    set rows [dict get $table rows]
+    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
+        error "interval $t0 to $t1 does not lie inside the table"
+    }
+    set sum 0.0
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        set tp [lindex $previous 0]
+        set t [lindex $row 0]
+        set left [expr {max($tp, $t0)}]
+        set right [expr {min($t, $t1)}]
+        if {$right > $left && $t > $tp} {
+            set yp [lindex $previous $index]
+            set y [lindex $row $index]
+            set yl [expr {$yp + ($y - $yp) * ($left - $tp) / ($t - $tp)}]
+            set yr [expr {$yp + ($y - $yp) * ($right - $tp) / ($t - $tp)}]
+            set sum [expr {$sum + 0.5 * ($yl + $yr) * ($right - $left)}]
+        }
+    }
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# largest magnitude of one column between t0 and t1, at the table's points
+proc figures::peak {table name t0 t1} {
+    set index [column $table $name]
+    set rows [dict get $table rows]
+    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
+        error "interval $t0 to $t1 does not lie inside the table"
+    }
+    set largest 0.0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $t0 && $t <= $t1} {
+            set largest [expr {max($largest, abs([lindex $row $index]))}]
+        }
+    }
+    return $largest
+}
+
 # -----------------------------------------------------------------------------
 # Logic level of raw
 # -----------------------------------------------------------------------------
@@ -206,6 +252,36 @@ proc figures::top {table capacitance panel} {
     lappend result vx_untouched_error_pct \
         [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
     lappend result top_min_v [format %.5f [minimum $table top]]
+    return $result
+}
+
+# Vx touched at 2T and untouched at 3T, the lowest vr and top over the run,
+# and the current of the VR source over the second period. ngspice counts
+# the current into the source's positive pin, so the delivered charge is -I.
+proc figures::vr {table capacitance panel} {
+    variable period
+    variable vr
+    variable read_early
+    variable vr_judged
+
+    set result [decisions $table $vr_judged]
+
+    set touched [value_at $table top [expr {2 * $period - $read_early}]]
+    set untouched [value_at $table top [expr {3 * $period - $read_early}]]
+    set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
+    set current [expr {0.0 - [mean $table ivr $period [expr {2 * $period}]]}]
+
+    lappend result vx_untouched [format %.5f $untouched]
+    lappend result vx_touched [format %.5f $touched]
+    lappend result vx_separation [format %.5f [expr {$untouched - $touched}]]
+    lappend result vx_untouched_error_pct \
+        [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
+    lappend result vr_min_v [format %.5f [minimum $table vr]]
+    lappend result top_min_v [format %.5f [minimum $table top]]
+    lappend result vr_charge_pc [format %.4f [expr {$current * $period * 1e12}]]
+    lappend result vr_mean_ua [format %.5f [expr {$current * 1e6}]]
+    lappend result vr_peak_ua \
+        [format %.3f [expr {[peak $table ivr $period [expr {2 * $period}]] * 1e6}]]
     return $result
 }
 
@@ -268,6 +344,19 @@ proc figures::main {arguments} {
             set result [concat [top $table $capacitance $panel] \
                 [touch $table $figures::flag]]
         }
+        vr {
+            if {[llength $arguments] != 3} {
+                error "usage: figures.tcl vr C CP"
+            }
+            lassign $arguments - capacitance panel
+            foreach value [list $capacitance $panel] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "'$value' is no capacitance in farads"
+                }
+            }
+            set result [vr [read_table [file join $env(SIGNOFF_DIR) vr.dat]] \
+                $capacitance $panel]
+        }
         range {
             set table [read_table [file join $env(SIGNOFF_DIR) range.dat]]
             set result [concat [decisions $table $figures::range_judged] \
@@ -277,7 +366,7 @@ proc figures::main {arguments} {
             set result [power [read_table [file join $env(SIGNOFF_DIR) power.dat]]]
         }
         default {
-            error "usage: figures.tcl top C CP | range | power"
+            error "usage: figures.tcl top C CP | vr C CP | range | power"
         }
     }
     foreach {name value} $result {
