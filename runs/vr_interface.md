@@ -37,3 +37,17 @@ The first run (range A, 1 kOhm, no decoupling, tt) went to build/vr/tt_r1k_c0 wi
 - At 10 kOhm, 2.2 pF beside the pin keeps vr at or above 0.041 V (slow_cold) and top at or above 0.182 V. The stated limit is 10 kOhm with at least 2.2 pF, the smallest value run.
 - Vx at 5 kOhm with no decoupling, and at 10 kOhm with 2.2 pF (every corner) or more (fast_hot), equals Vx with 1 kOhm and no decoupling to 0.1 mV at each corner. At 10 kOhm with no decoupling it is 0.7 mV (0.05%) low at tt.
 - 100 kOhm was not run. At that resistance a decoupling that holds vr at its average would leave it 0.14 V low in range A touched, 9% of VR, by arithmetic on the mean current.
+
+## top_vr at its stated values
+
+After the first commit of the bench, top_vr ran with its own values (10 kOhm, 2.2 pF) at each corner, three runs at a time on a shared machine:
+
+    signoff sim signoff/cotap.toml top_vr --corner CORNER --out build/vr/final_CORNER -j 1
+
+| Corner | Lowest vr (V) | Lowest top (V) | Vx untouched (V) | Vx touched (V) | Separation (V) | Untouched error (%) | Decisions | Charge (pC) | Mean (uA) | Peak (uA) | Run (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0554 | 0.1905 | 1.5044 | 1.0146 | 0.4898 | +0.29 | 3 of 3 | 41.45 | 1.358 | 144 | 201 |
+| slow_cold | 0.0409 | 0.1916 | 1.5742 | 1.0782 | 0.4960 | +4.95 | 3 of 3 | 44.03 | 1.443 | 146 | 240 |
+| fast_hot | 0.0740 | 0.1825 | 1.4279 | 0.9473 | 0.4806 | -4.81 | 3 of 3 | 38.66 | 1.267 | 143 | 253 |
+
+Every row of the VR interface block was met at each corner.
