@@ -141,11 +141,21 @@ section 4 hold. VR, VTH and the clock are supplied from outside the IP.
      - 27
      - 85
      - C
-   * - VR, through 1 kOhm
+   * - VR
      -
      - 1.5
      -
      - V
+   * - VR source resistance, no decoupling (section 8)
+     -
+     - 1
+     - 5
+     - kOhm
+   * - VR source resistance with 2.2 pF or more at the pin (section 8)
+     -
+     -
+     - 10
+     - kOhm
    * - VTH, through 1 kOhm
      -
      - 1.25
@@ -345,7 +355,7 @@ The figure below gives Vx at the decision against the electrode in both
 ranges. The points come from `make sweep`, the whole circuit with the
 extracted core at eight electrode values from 0.5 C to 3 C at every corner.
 The lines come from the real-number model, run in Icarus over 201 electrode
-values with the parameters of each corner from the model bench (section 11).
+values with the parameters of each corner from the model bench (section 12).
 The model was characterised at 0.5 C, 1.5 C and 3 C only, so the other sweep
 points check it in between.
 
@@ -530,10 +540,209 @@ the first precharge.
    Power by supply, touched, power_a and power_b at each corner, extracted
    core.
 
-8 Comparator offset and noise
+8 VR input
+==========
+
+VR charges the top plate of the sampling capacitor C at the start of every
+precharge and lifts its bottom plate at the start of every share phase. Each
+step takes a charge C (2VR - Vx) within some tens of ns, so a period takes
+
+    Q = 2C (2VR - Vx)
+
+which is 40 pC in range A touched (Vx = 1.0 V), 30 pC in range A untouched,
+10 pC in range B touched and 7.5 pC in range B untouched. Range A touched
+takes the most charge.
+
+At the start of the share phase the electrode pulls the top plate of C from
+VR towards ground through the panel's 1 kOhm, and C carries its bottom plate
+down with it. The vr pin holds only about 20 fF of wiring and the switches'
+junctions on chip, so when VR cannot lift the bottom plate as fast as the
+top plate falls, vr and the shared node go below ground and forward-bias the
+n+ junctions of the pump switches to the substrate. A low source resistance
+or a decoupling capacitor beside the pin supplies that charge.
+
+8.1 Current
+-----------
+
+The table below gives the charge and the average and peak current of the VR
+source over the second period of the VR bench, touched throughout that
+period, with VR through 1 kOhm and no decoupling (`signoff sim
+signoff/cotap.toml top_vr --corner CORNER --at vr_source=1k --at
+vr_decoupling=0`, and top_vr_b of benches/top/vr.toml for range B). The runs
+simulate the whole circuit with the extracted pump, capacitor bank and
+comparator and the schematic clock generator and level shifters, on the
+netlist before the pad cell's wiring and the drawn clock generator and level
+shifters came in (runs/vr_interface.md). The sign-off run's figures of the
+VR bench at the stated limit are in README.md. The charge lies above 2C (2VR - Vx) because of
+the bank's corner and the top-plate parasitics, and it follows the MIM
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - charge per period, range A touched
+     - 41.4
+     - 44.0
+     - 38.7
+     - pC
+   * - average current, range A touched
+     - 1.358
+     - 1.443
+     - 1.267
+     - uA
+   * - peak current, range A, 1 kOhm, no decoupling
+     - 612
+     - 570
+     - 637
+     - uA
+   * - charge per period, range B touched
+     - 11.4
+     - 12.0
+     - 10.6
+     - pC
+   * - average current, range B touched
+     - 0.372
+     - 0.395
+     - 0.348
+     - uA
+   * - peak current, range B, 1 kOhm, no decoupling
+     - 611
+     - 569
+     - 636
+     - uA
+
+The peak is the largest current of the source over the period. It is set by
+the source resistance and the switches in series with it rather than by C,
+so it is about the same in both ranges. A decoupling capacitor
+takes the peak from the source.
+
+8.2 Source resistance and decoupling
+------------------------------------
+
+VR must come through at most 5 kOhm with no decoupling, or through at most
+10 kOhm with at least 2.2 pF from vr to vss beside the pin. Both keep vr and
+the shared node above ground at every corner, and every row of section 4
+holds. The table below gives the figures of the VR bench in range A touched
+(`signoff sim signoff/cotap.toml top_vr --corner CORNER --at vr_source=RS
+--at vr_decoupling=CDEC`), from the same schematic-level whole circuit with
+the extracted pump, bank and comparator. The decoupling is a plain
+capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Decoupling
+     - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - 5 kOhm
+     - none
+     - lowest voltage of vr
+     - 0.094
+     - 0.161
+     - 0.066
+     - V
+   * - 5 kOhm
+     - none
+     - lowest voltage of the shared node
+     - 0.098
+     - 0.122
+     - 0.065
+     - V
+   * - 10 kOhm
+     - 2.2 pF
+     - lowest voltage of vr
+     - 0.055
+     - 0.041
+     - 0.074
+     - V
+   * - 10 kOhm
+     - 2.2 pF
+     - lowest voltage of the shared node
+     - 0.191
+     - 0.192
+     - 0.182
+     - V
+
+In all of these runs the three judged decisions were right, and Vx was the
+same as with 1 kOhm and no decoupling to 0.1 mV, so the separation and the
+untouched error are those of section 4. At 7 kOhm with no decoupling the
+rows still held, but vr fell to -0.19 V at fast_hot. At 10 kOhm with no
+decoupling vr fell to -0.44 V and the shared node to -0.13 V at tt, which
+fails the row on vr. top_vr of signoff/cotap.toml holds the stated limit of
+10 kOhm and 2.2 pF at every corner.
+
+Between the steps, vr recovers with the time constant of the source
+resistance and the decoupling plus C, which must be short against the half
+period of 15 us for Vx to settle. A decoupling large enough to hold vr near
+its average instead leaves it 1.36 uA times the source resistance below the
+source in range A touched: 14 mV at 10 kOhm, and 0.14 V (9% of VR) at
+100 kOhm, which alone exceeds the untouched error of 8%. These two figures
+are arithmetic on the average current, and no run was made at 100 kOhm.
+
+8.3 Power with VR from vdd
+--------------------------
+
+The power of section 7 counts VR at 1.5 V. When VR is made from vdd by a
+linear regulator, the vdd side delivers the VR current at vdd, which is vdd
+/ 1.5 times the power of VR (2.2 at 3.3 V). The table below gives that power
+and the total with the vdd and vddd shares of section 7, from the average
+currents of section 8.1. The regulator's own current is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - VR current
+     - vdd times VR current
+     - Total
+   * - tt
+     - A
+     - 1.358
+     - 4.48
+     - 4.84
+   * - tt
+     - B
+     - 0.372
+     - 1.23
+     - 1.59
+   * - slow_cold
+     - A
+     - 1.443
+     - 4.33
+     - 4.59
+   * - slow_cold
+     - B
+     - 0.395
+     - 1.18
+     - 1.44
+   * - fast_hot
+     - A
+     - 1.267
+     - 4.56
+     - 5.44
+   * - fast_hot
+     - B
+     - 0.348
+     - 1.25
+     - 2.12
+
+The current is in uA and the powers in uW. With VR from a regulator on vdd,
+range A exceeds the limit of 4.5 uW at tt, which is given with VR at 1.5 V.
+
+9 Comparator offset and noise
 =============================
 
-8.1 Offset
+9.1 Offset
 ----------
 
 The IP has no trim. The figure below gives the offset of the 30 fixed-seed
@@ -547,7 +756,7 @@ to 0.1 mV with vth fed through 1 kOhm, so kickback is included. The mean is
 
    Offset of 30 mismatch samples at tt, offset bench, extracted comparator.
 
-8.2 Noise of a decision
+9.2 Noise of a decision
 -----------------------
 
 The noise figures of this section are an estimate, since ngspice has no
@@ -638,8 +847,8 @@ band edge, so the figure follows Tint closely. The estimate lies far below
 the overdrive of at least 150 mV that the
 comparator sees at every corner (range B touched at slow_cold, section 4).
 
-9 Debounce
-==========
+10 Debounce
+===========
 
 The debounce samples raw at the falling clock edge, half a period after the
 decision. It sets touch after four consecutive touched decisions and clears
@@ -714,7 +923,7 @@ clock edges, so they keep about 15 us of slack. The slacks come from the
 platform's Liberty of the stock flow (revision 0.1.3), one corner at a time.
 The routed debounce holds 25 standard cells and 3077 fill cells.
 
-10 Views delivered
+11 Views delivered
 ==================
 
 The table below lists the views of the IP.
@@ -744,7 +953,7 @@ The table below lists the views of the IP.
      - spice/cotap_debounce.spice, routed database in build/flow/
      - `make flow` (stock OpenROAD flow, flow/netlist.tcl)
 
-11 Model
+12 Model
 ========
 
 cotap_model carries Vx as a real and the decision as logic, with the range
@@ -865,7 +1074,7 @@ the top cell, which the block runs leave out, weigh most. The parameters
 describe the IP with the kit's analog pad cell on pad, since its capacitance
 is part of c_pad.
 
-12 Making the datasheet
+13 Making the datasheet
 =======================
 
 `make datasheet` makes every run behind the curves into build/datasheet/,
