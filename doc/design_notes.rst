@@ -622,6 +622,13 @@ TopMetal1 and TopMetal2, so it sees the vth decoupling on the inn gates. The
 deck sees each block alone, and the wiring of the level above to the gate
 pins must be checked there.
 
+The drawn clock generator, level-up and level-down were run through the
+same deck the same way, and it reported no violation on any of them. The
+rule script (LU.b and the spaces beside wide lines) reads all six drawn
+blocks in the rules bench of signoff/cotap.toml. Run alone on the three new
+blocks it gave no violation, with every N+ area within 1.38 um (clock
+generator) and 4.57 um (level shifters) of a substrate tie.
+
 7 Real-number model
 ===================
 

@@ -10,8 +10,11 @@ alone. Concrete cases were worked through it by hand, and only faults that
 could be shown were kept. A second reading of the plan later added two cases
 on the transistor benches (R-1 and R-2). No circuit was simulated in either
 review. A review of the first whole circuit then read every netlist, plotted
-its waveforms and made runs outside the sign-off benches (L-1 to L-7). The
-design carries every fix below.
+its waveforms and made runs outside the sign-off benches (L-1 to L-7). A
+review of the circuit that met every row of the specification made more
+such runs on the extracted core (M-1 to M-10). The rows below with an M-id
+are the findings that the drawn clock generator and level shifters came
+with; M-5 is covered in part, and M-8 and M-10 are still open.
 
 2 Findings
 ==========
@@ -179,3 +182,71 @@ that covers it. A run that comes with a part not built yet is named as such.
      - minor
      - A group of its own for the routing between blocks in spice/cotap.spice.
      - Read in spice/cotap.spice.
+   * - M-1
+     - The kit's pad cell was simulated from its schematic, which holds its
+       ESD devices only. Its drawn pad metal and wiring put 0.42 pF more on
+       the pin, which took range B to -11.9% untouched and 0.3997 V of
+       separation at fast_hot.
+     - serious
+     - The wiring from a Magic extraction of the kit's layout (make padcell)
+       hangs beside the pad cell in every whole-circuit, power and model
+       bench and in pump_block, and the compensation MIM grew from 0.240 pF
+       to 0.671 pF (design notes 1.28).
+     - untouched_error_b and separation_b at every corner with the pad's
+       wiring. tests/padcell.test for the extraction's reader.
+   * - M-2
+     - A register of the routed debounce lost its state within one accepted
+       time step, with no clock edge at its pins, so the flag rose late or
+       never.
+     - serious
+     - trtol=1 in every run of signoff/cotap.toml (design notes 1.27).
+     - top_duty (40% clock, 50 ns edges) with rows duty_decisions,
+       duty_touch and duty_decisions_typical at every corner. The case and
+       the debounce alone stay in benches/top/reproducers.toml, each with a
+       twin at the landed trtol (runs/held_states.md).
+   * - M-3
+     - Runs stopped with 'timestep too small' near the touch threshold of
+       range B.
+     - serious
+     - The fix of M-2.
+     - threshold_b of benches/top/reproducers.toml, which stops at the landed
+       trtol and finishes with the fix.
+   * - M-4
+     - VR through 10 kOhm drove vr to -0.44 V and top to -0.13 V, and the
+       datasheet stated no limit on the VR source.
+     - serious for integration
+     - The datasheet's section on VR gives the charge, the average and peak
+       current, the largest source resistance (5 kOhm, or 10 kOhm with
+       2.2 pF at the pin) and the power with VR from vdd.
+     - top_vr at 10 kOhm and 2.2 pF with rows vr_min, vr_top_min,
+       vr_decisions, vr_separation and vr_untouched_error at every corner,
+       and the search in runs/vr_interface.md.
+   * - M-5
+     - The clock generator, the level shifters and the top were not drawn.
+     - serious at tape-out
+     - The clock generator and both level shifters are drawn and simulated
+       from their extraction. The top cell is not drawn yet.
+     - signoff/cotap_clockgen.toml, cotap_levelup.toml and
+       cotap_leveldown.toml (DRC, LVS, a row each), the rule script and the
+       kit's antenna deck on each block (design notes, section 6).
+   * - M-6
+     - vdd and vddd never moved apart in the corners.
+     - minor
+     - Three crossings with the supplies apart.
+     - make crossings with slow_cold_split, fast_hot_split and slow_hot for
+       clockgen, top_range, resolve and vddd_off (design notes, section 3).
+   * - M-7
+     - The offset at slow_cold and fast_hot came from decks outside the
+       project.
+     - minor
+     - make offset runs the offset bench with its 30 fixed-seed samples at
+       every corner through signoff sim.
+     - make offset, named in README.md and the datasheet.
+   * - M-9
+     - make sim stopped at once on a clean clone, since it built nothing
+       before it simulated.
+     - serious for users
+     - Every make target builds the layouts and the pad wiring that it
+       simulates.
+     - Each README command run once on a clean clone, with its time in
+       README.md.

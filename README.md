@@ -83,10 +83,12 @@ The table below lists the commands.
 | `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply |
 | `make logic` | runs the Icarus benches of the debounce around the model and prints failures and unknown_outputs |
 | `make layout` | runs the Magic script of each drawn block into build/layout/ |
+| `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell |
 | `make pictures` | renders each drawn block into build/doc/ with KLayout |
 | `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold |
 | `make flow` | runs the debounce through the stock OpenROAD flow into build/flow/, prints its slacks and route violations, writes its routed subcircuit and simulates it at tt |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, once and outside CI |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI |
+| `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each |
 | `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing |
 | `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' |
 
@@ -114,3 +116,4 @@ The table below lists the folders.
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | tests of the project's own measurements, their cases and the planted faults |
 | doc/ | design review table, design notes, the pictures of the drawn blocks, and the datasheet with its curves |
+| runs/ | records of runs made outside the sign-off set: the step-control cases and the VR source search |
