@@ -182,6 +182,31 @@ section 4 hold. VR, VTH and the clock are supplied from outside the IP.
      -
      - pF
 
+3.3 Electrode pad
+-----------------
+
+The pad pin must sit on the kit's analog pad cell (sg13g2_IOPadAnalog),
+with the panel joined at its bond pad. The bank holds a compensation MIM of
+0.671 pF beside its fixed section, which matches the capacitance that the
+pad side takes in the share phase: the pad cell's ESD devices (0.2 to
+0.27 pF over the swing), its pad metal and wiring (0.421 pF on the bond pad
+and 0.010 pF on the core side, from a Magic extraction of the kit's layout
+by `make padcell`), the switch junctions on pad and the 10 fF of routing
+that the top cell estimates. Any capacitance from the pad cell to the pin
+beyond these is left uncompensated. It lowers the untouched Vx and the
+separation, and range B at fast_hot has the least margin. From the
+figures of top_b at fast_hot (separation 0.411 V, untouched error -5.03%,
+`signoff run signoff/cotap.toml`) and the charge balance of section 12, a
+further 0.095 pF takes the separation to its limit of 0.40 V, and 0.18 pF
+takes the untouched error to -8%. The route from the pad cell to the pin
+must therefore add less than 0.09 pF. These two figures are arithmetic on
+the sign-off figures, not a simulation.
+
+With a compensated pad capacitance P the separation is VR C / (3C + 2P),
+about 0.42 V in range B with P near 0.67 pF, so the stretch separation of
+0.45 V is out of reach in range B with this pad cell, while range A keeps
+about 0.48 V.
+
 4 Electrical characteristics
 ============================
 

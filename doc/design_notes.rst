@@ -394,6 +394,25 @@ signoff took every name with the kit's prefix for a kit cell and looked for
 its schematic, so every whole-circuit run gave no figure. The subcircuit is
 now padcell_wiring.
 
+1.32 Run time at trtol 1
+------------------------
+
+With trtol=1 (1.27) top_a took about 1200 s at tt with eight runs at once
+on the 8 cores, and a whole `signoff run signoff/cotap.toml` grew past the
+30 minutes that CI aims at. Runs of 3.3 periods on the same machine put
+trtol=1 at 1.4 times the CPU time of trtol=7, while the drawn clock
+generator and level shifters and the pad cell's wiring cost nothing
+measurable (234 s on the landed netlist, 239 s on the new one at trtol=7,
+331 s at trtol=1). The same runs took about 1.9 times as long per period as
+the landed sign-off run had measured on its machine. In top_a, 17,858 of
+the 55,913 accepted steps were held at the 20 ns that the tran line sets as
+the largest step, all in the quiet parts of the phases, and the other
+38,053 fell in the first 300 ns after each clk edge, where the bank
+recharges through S1 and shares through the panel. Every whole-circuit deck
+now gives 200 ns in its tran line, so the quiet phases take fewer steps and
+the edges stay under the truncation-error control. The tolerances are
+unchanged.
+
 2 Accuracy budget
 =================
 

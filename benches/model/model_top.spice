@@ -34,7 +34,10 @@ altermod darea  tt = 0
 altermod darea  rs = 0
 altermod dperim tt = 0
 altermod dperim rs = 0
-tran 20n $&stop
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+tran 200n $&stop
 
 let finished = time[length(time) - 1] gt stop - 1e-9
 set finished = "$&finished"

@@ -21,7 +21,10 @@ Cpanel panel 0 {2*cbase}
 * Run
 * -----------------------------------------------------------------------------
 .save v(vdd) v(vddd) v(vr_src) v(vth_src) i(vvdd) i(vvddd) i(vvr) i(vvth)
-.tran 20n {4.05*period}
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+.tran 200n {4.05*period}
 
 .control
 set wr_singlescale

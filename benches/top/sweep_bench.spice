@@ -23,7 +23,10 @@ Cpanel panel   0 {cp}
 * Run and figures
 * -----------------------------------------------------------------------------
 .save v(raw) v(xdut.top)
-.tran 20n {run_length}
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+.tran 200n {run_length}
 
 .control
 * the kit's antenna diode, as in the top benches

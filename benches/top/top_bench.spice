@@ -39,7 +39,10 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7
 * Run
 * -----------------------------------------------------------------------------
 .save v(raw) v(touch) v(vddd) v(xdut.top)
-.tran 20n {run_length}
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+.tran 200n {run_length}
 
 .control
 set wr_singlescale

@@ -21,7 +21,10 @@ Cbase   panel   0 10p
 
 * run
 .save v(raw) v(touch) v(vddd)
-.tran 20n {11.8*period}
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+.tran 200n {11.8*period}
 
 .control
 set wr_singlescale

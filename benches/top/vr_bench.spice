@@ -41,7 +41,10 @@ Vdrain  drain  0 pwl(0 0 {2.25*period} 0 {2.25*period+edge} 1)
 * Run
 * -----------------------------------------------------------------------------
 .save v(raw) v(vddd) v(xdut.top) v(vr) i(vvr)
-.tran 20n {3.3*period}
+* The tran step also caps the time step. The edges are left to the
+* truncation-error control, and the quiet phases take 200 ns steps (design
+* notes 1.32).
+.tran 200n {3.3*period}
 
 .control
 set wr_singlescale
