@@ -349,6 +349,14 @@ landed options after any change. runs/held_states.md records every run. The
 first case is the bench top_duty, with rows duty_decisions, duty_touch and
 duty_decisions_typical at every corner.
 
+Both whole-circuit cases hang on one sequence of time steps. After the pad
+cell's wiring (1.28), the drawn clock generator and level shifters and the
+200 ns tran step (1.32) came in, both ran right at trtol=7 too (duty_landed
+set the flag at 5.4T, threshold_b_landed finished with Vx at 1.232 V), so
+they no longer show the failure on the present netlist. The debounce alone,
+whose netlist none of these changes touch, still loses both registers at
+trtol=7 (runs/held_states.md).
+
 1.28 Pad cell without its pad metal
 -----------------------------------
 

@@ -51,3 +51,19 @@ At trtol=7 the step that loses both registers ends 16.7 ns into the rising
 clk edge, with clk at 0.37 V. The leaf clock inverters of both registers
 (net7, net8) switch only at 5.00089T, 11.7 ns later, so no clock reached
 the registers when they changed state.
+
+## After the later changes
+
+The same decks on the netlist of commit 750b7c4, with the pad cell's
+wiring, the drawn clock generator and level shifters and the 200 ns tran
+step, at the landed trtol of 7 set in each deck:
+
+| Deck                 | Result                                            |
+|----------------------|---------------------------------------------------|
+| duty_landed          | decisions right, flag rose at 5.4T (touch_right 2) |
+| threshold_b_landed   | finished, Vx 1.232 V, decision touched            |
+| debounce_hold_landed | count_0_ lost by 5.2T, touch low at 5.65T (fails) |
+| debounce_hold        | count_0_ held, touch high at 5.65T                |
+
+The whole-circuit cases no longer fail at the landed trtol on this netlist.
+The debounce alone, which none of the changes touch, still does.
