@@ -241,7 +241,6 @@ proc figures::decisions {table judged} {
 
 proc figures::top {table capacitance panel} {
     variable period
-    variable vr
     variable read_early
     variable judged
 
@@ -249,15 +248,21 @@ proc figures::top {table capacitance panel} {
 
     set untouched [value_at $table top [expr {12 * $period - $read_early}]]
     set touched [value_at $table top [expr {6 * $period - $read_early}]]
-    set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
 
-    lappend result vx_untouched [format %.5f $untouched]
-    lappend result vx_touched [format %.5f $touched]
-    lappend result vx_separation [format %.5f [expr {$untouched - $touched}]]
-    lappend result vx_untouched_error_pct \
-        [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
+    lappend result {*}[vx $untouched $touched $capacitance $panel]
     lappend result top_min_v [format %.5f [minimum $table top]]
     return $result
+}
+
+# Vx in both states, their separation and the untouched error against
+# 2 VR C/(C + Cp) with the nominal C
+proc figures::vx {untouched touched capacitance panel} {
+    variable vr
+    set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
+    return [list vx_untouched [format %.5f $untouched] \
+        vx_touched [format %.5f $touched] \
+        vx_separation [format %.5f [expr {$untouched - $touched}]] \
+        vx_untouched_error_pct [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]]
 }
 
 # Vx touched at 2T and untouched at 3T, the lowest vr and top over the run,
@@ -265,7 +270,6 @@ proc figures::top {table capacitance panel} {
 # the current into the source's positive pin, so the delivered charge is -I.
 proc figures::vr {table capacitance panel} {
     variable period
-    variable vr
     variable read_early
     variable vr_judged
 
@@ -273,14 +277,9 @@ proc figures::vr {table capacitance panel} {
 
     set touched [value_at $table top [expr {2 * $period - $read_early}]]
     set untouched [value_at $table top [expr {3 * $period - $read_early}]]
-    set ideal [expr {2 * $vr * $capacitance / ($capacitance + $panel)}]
     set current [expr {0.0 - [mean $table ivr $period [expr {2 * $period}]]}]
 
-    lappend result vx_untouched [format %.5f $untouched]
-    lappend result vx_touched [format %.5f $touched]
-    lappend result vx_separation [format %.5f [expr {$untouched - $touched}]]
-    lappend result vx_untouched_error_pct \
-        [format %.4f [expr {100.0 * ($untouched - $ideal) / $ideal}]]
+    lappend result {*}[vx $untouched $touched $capacitance $panel]
     lappend result vr_min_v [format %.5f [minimum $table vr]]
     lappend result top_min_v [format %.5f [minimum $table top]]
     lappend result vr_charge_pc [format %.4f [expr {$current * $period * 1e12}]]
