@@ -245,9 +245,11 @@ Each whole-circuit run takes ten judged decisions with the electrode stepped
 from untouched to touched and back. Vx is read 100 ns before the rising clock
 edge, and the untouched error is taken against 2 VR C/(C + Cp) with the
 nominal C. The table below gives the figures of `signoff run
-signoff/cotap.toml`, which simulates the extracted pump, capacitor bank and
-comparator with the clock generator, the level shifters and the pad cell from
-their schematics and the routed debounce as kit standard cells.
+signoff/cotap.toml` in the CI run of commit 750b7c4, which simulates the
+extracted pump, capacitor bank, comparator, clock generator and level
+shifters, the routed debounce as kit standard cells, the kit's pad cell with
+its extracted wiring (section 3.3) and the estimated routing between the
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +280,9 @@ their schematics and the routed debounce as kit standard cells.
      - V
    * - Vx touched, range A
      -
-     - 1.015
-     - 1.078
-     - 0.947
+     - 1.028
+     - 1.092
+     - 0.960
      - V
    * - Vx untouched, range B
      -
@@ -290,33 +292,33 @@ their schematics and the routed debounce as kit standard cells.
      - V
    * - Vx touched, range B
      -
-     - 1.036
-     - 1.100
-     - 0.970
+     - 1.081
+     - 1.146
+     - 1.013
      - V
    * - Vx separation, range A
      - at least 0.40
-     - 0.490
-     - 0.496
-     - 0.481
+     - 0.476
+     - 0.482
+     - 0.468
      - V
    * - Vx separation, range B
      - at least 0.40
-     - 0.462
-     - 0.468
-     - 0.454
+     - 0.418
+     - 0.422
+     - 0.411
      - V
    * - untouched Vx error, range A
      - within 8
-     - +0.29
-     - +4.95
-     - -4.81
+     - +0.28
+     - +4.94
+     - -4.82
      - %
    * - untouched Vx error, range B
      - within 8
-     - -0.09
-     - +4.52
-     - -5.02
+     - -0.06
+     - +4.56
+     - -5.03
      - %
    * - lowest voltage of the shared node, range A
      - at least -0.3
@@ -326,9 +328,9 @@ their schematics and the routed debounce as kit standard cells.
      - V
    * - lowest voltage of the shared node, range B
      - at least -0.3
-     - 0.716
-     - 0.759
-     - 0.681
+     - 0.721
+     - 0.760
+     - 0.687
      - V
    * - comparator offset, mean -+ 3 sigma of 30 samples
      - within 30
@@ -338,15 +340,15 @@ their schematics and the routed debounce as kit standard cells.
      - mV
    * - total power, range A, touched
      - at most 4.5 at tt
-     - 2.40
-     - 2.43
-     - 2.78
+     - 2.69
+     - 2.65
+     - 3.14
      - uW
    * - total power, range B, touched
      - at most 2.5 at fast_hot (stretch)
-     - 0.92
-     - 0.85
-     - 1.39
+     - 1.20
+     - 1.08
+     - 1.75
      - uW
    * - debounced flag checks at 5.5T and 11.5T, ranges A and B
      - 4 of 4
@@ -362,16 +364,17 @@ their schematics and the routed debounce as kit standard cells.
      -
    * - vdd current with vddd at 0 V
      - at most 1000
-     - 0.1
+     - 0.10
      - 0.03
      - 5.6
      - nA
 
 The offset at tt comes from the 30 fixed-seed mismatch samples of the
-sign-off run, and those at slow_cold and fast_hot from 30 samples of the
-extracted comparator run from decks outside the sign-off command. The power
-rows come from the power runs of section 7. The Vx separation also meets the
-stretch limit of 0.45 V at every corner.
+sign-off run, and those at slow_cold and fast_hot from `make offset`
+(section 9.1) on the same netlist. The power
+rows come from the power runs of section 7. The Vx separation meets the
+stretch limit of 0.45 V at every corner in range A and misses it in range B
+(section 3.3).
 
 5 Transfer curve and touch threshold
 ====================================
@@ -388,6 +391,9 @@ points check it in between.
 
    Vx against Cp. Points: `make sweep`, extracted core. Lines: the model
    (model_curve in Icarus), parameters of the model bench at each corner.
+   Both on the netlist of commit 15cdfaa, with the 0.24 pF compensation and
+   the pad cell without its wiring; the figure was not drawn again, and the
+   thresholds in the table below come from the sweep of commit 750b7c4.
 
 The touch threshold is the electrode capacitance at which Vx crosses VTH,
 interpolated between the two sweep points around it, where the decision
@@ -424,14 +430,15 @@ called touched at every corner.
 Each clock period T of 30.52 us holds one precharge (clk high) and one share
 phase (clk low). The rising clock edge raises the comparator strobe, and the
 share switches open only after the comparator has resolved and returned to
-reset. The table below gives the timing at each corner. The clock generator
-figures come from the clockgen bench (`signoff sim signoff/cotap.toml
-clockgen --corner CORNER`, schematic clock generator and level shifters). The
-resolve time comes from the resolve bench of benches/blocks/crossings.toml at 50 mV
-of overdrive (extracted comparator). Raw valid is the delay from the middle
-of the clock edge to raw at half of vddd, at the first touched (2T) and first
-untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
---corner CORNER`, extracted core).
+reset. The table below gives the timing at each corner, from the CI run of
+commit 750b7c4. The dead times come from the clockgen_dead bench of
+signoff/cotap_clockgen.toml and the strobe figures from the clockgen bench
+of signoff/cotap.toml, both on the extracted clock generator and level-up.
+The resolve time comes from the resolve bench of
+signoff/cotap_comparator.toml at 50 mV of overdrive (extracted comparator).
+Raw valid is the delay from the middle of the clock edge to raw at half of
+vddd, at the first touched (2T) and first untouched (8T) decision of top_a
+of the same sign-off run (extracted blocks).
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +451,27 @@ untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
      - Unit
    * - dead time, p2 to p1 (rising clk)
      - 5 to 200
-     - 14.74
-     - 13.67
-     - 15.49
+     - 29.15
+     - 28.04
+     - 29.79
      - ns
    * - dead time, p1 to p2 (falling clk)
      - 5 to 200
-     - 14.79
-     - 13.71
-     - 15.53
+     - 27.64
+     - 26.63
+     - 28.18
      - ns
    * - strobe pulse from the rising clk edge
      - at least 30
-     - 80.98
-     - 94.34
-     - 61.64
+     - 104.43
+     - 120.94
+     - 88.12
      - ns
    * - strobe fall before p2 opens
      - at least 20
-     - 74.04
-     - 59.22
-     - 88.39
+     - 92.46
+     - 74.20
+     - 103.07
      - ns
    * - comparator resolve at 50 mV
      - at most 20
@@ -474,9 +481,9 @@ untouched (8T) decision of top_a (`signoff sim signoff/cotap.toml top_a
      - ns
    * - raw valid after the rising clk edge, later of rise and fall
      - at most 200
-     - 9.39
-     - 11.05
-     - 8.56
+     - 10.49
+     - 12.41
+     - 9.54
      - ns
 
 The figure below shows the shared node, raw and touch over the top_a run at
@@ -488,7 +495,9 @@ falls at the 11.5T sample, four decisions after each step of the electrode.
 .. figure:: datasheet_timing.png
 
    top node, raw and touch against time in clock periods, top_a at tt,
-   extracted core with the routed debounce. The shaded band is the touch.
+   extracted core with the routed debounce and the schematic clock
+   generator and level shifters (the netlist of commit 15cdfaa; the figure
+   was not drawn again). The shaded band is the touch.
 
 7 Power
 =======
@@ -496,9 +505,9 @@ falls at the 11.5T sample, four decisions after each step of the electrode.
 The VR source delivers 2C (2VR - Vx) of charge each period, which is most of
 the power in range A. The table below gives the power of every supply with
 the electrode touched throughout, over periods 2 to 4 of power_a and power_b
-(`signoff sim signoff/cotap.toml power_a --corner CORNER` and power_b,
-extracted core). The limit of 4.5 uW holds range A at tt, and the stretch
-limit of 2.5 uW range B at fast_hot.
+(`signoff sim signoff/cotap.toml power_a power_b --corner CORNER` on the
+netlist of commit 750b7c4, extracted blocks). The limit of 4.5 uW holds
+range A at tt, and the stretch limit of 2.5 uW range B at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -512,49 +521,52 @@ limit of 2.5 uW range B at fast_hot.
      - Total
    * - tt
      - A
-     - 0.340
-     - 0.020
-     - 2.037
+     - 0.561
+     - 0.019
+     - 2.109
      - 0.000
-     - 2.397
+     - 2.689
    * - tt
      - B
-     - 0.341
+     - 0.556
      - 0.020
-     - 0.558
+     - 0.628
      - 0.000
-     - 0.919
+     - 1.204
    * - slow_cold
      - A
-     - 0.252
-     - 0.009
-     - 2.164
-     - 0.000
-     - 2.425
-   * - slow_cold
-     - B
-     - 0.248
+     - 0.400
      - 0.010
-     - 0.592
+     - 2.240
      - 0.000
-     - 0.850
+     - 2.650
+   * - slow_cold
+     - B
+     - 0.401
+     - 0.010
+     - 0.665
+     - 0.000
+     - 1.076
    * - fast_hot
      - A
-     - 0.488
-     - 0.391
-     - 1.900
+     - 0.788
+     - 0.387
+     - 1.968
      - 0.000
-     - 2.779
+     - 3.144
    * - fast_hot
      - B
-     - 0.495
-     - 0.373
-     - 0.522
+     - 0.781
+     - 0.378
+     - 0.588
      - 0.000
-     - 1.391
+     - 1.748
 
-All figures are in uW. Of the vdd share, the clock generator takes 0.33 uW
-and the level shifters 0.05 uW at tt (clockgen bench, schematic). The vddd
+All figures are in uW. Of the vdd share, the drawn clock generator takes
+0.52 uW at tt, against 0.33 uW as a schematic, from the 0.25 pF of its own
+wiring (clockgen bench of the same sign-off run, extracted clock generator
+and level-up). The
+larger compensation MIM of section 3.3 adds about 4% to the vr share. The vddd
 share at fast_hot is almost all leakage of the debounce's standard cells,
 since power_a drew 0.016 uW and power_b 0.013 uW from vddd there before the
 debounce was placed in the top cell. The power runs reset the debounce in
@@ -563,7 +575,8 @@ the first precharge.
 .. figure:: datasheet_power.png
 
    Power by supply, touched, power_a and power_b at each corner, extracted
-   core.
+   core with the schematic clock generator and level shifters (the netlist
+   of commit 15cdfaa; the figure was not drawn again).
 
 8 VR input
 ==========
@@ -770,16 +783,32 @@ range A exceeds the limit of 4.5 uW at tt, which is given with VR at 1.5 V.
 9.1 Offset
 ----------
 
-The IP has no trim. The figure below gives the offset of the 30 fixed-seed
-mismatch samples of the offset bench at tt (`signoff sim signoff/cotap.toml
-offset --corner tt --samples 30`, extracted comparator), taken by bisection
-to 0.1 mV with vth fed through 1 kOhm, so kickback is included. The mean is
-0.18 mV and the sigma 2.60 mV, which puts mean -+ 3 sigma at
--7.62 and +7.98 mV against the limit of 30 mV.
+The IP has no trim. The offset is taken by bisection to 0.1 mV with vth
+fed through 1 kOhm, so kickback is included, from the 30 fixed-seed
+mismatch samples of the offset bench at every corner (`make offset`, which
+runs `signoff sim signoff/cotap.toml offset --corner CORNER --samples 30`,
+on the netlist of commit 750b7c4, extracted comparator). The table below
+gives the mean, the sigma and mean -+ 3 sigma against the limit of 30 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean -+ 3 sigma
+   * - tt
+     - 0.17 mV
+     - 2.60 mV
+     - -7.62, +7.96 mV
+OFFSET_ROWS
+
+The figure below gives the samples at tt.
 
 .. figure:: datasheet_offset.png
 
-   Offset of 30 mismatch samples at tt, offset bench, extracted comparator.
+   Offset of 30 mismatch samples at tt, offset bench, extracted comparator
+   (the netlist of commit 15cdfaa; the figure was not drawn again).
 
 9.2 Noise of a decision
 -----------------------
@@ -1047,7 +1076,7 @@ The model bench (`signoff sim signoff/cotap.toml model --corner CORNER --out
 DIR`) derives the parameters from block runs at the corner, writes them to
 DIR/spec/model/CORNER/cotap_model.params and compares the model's Vx with
 short whole-circuit runs in both ranges and both states. The table below
-gives its results.
+gives its results in the sign-off run of the CI run of commit 750b7c4.
 
 .. list-table::
    :header-rows: 1
@@ -1059,29 +1088,29 @@ gives its results.
      - fast_hot
    * - c_a (pF)
      -
-     - 10.337
-     - 11.354
-     - 9.320
+     - 10.769
+     - 11.828
+     - 9.709
    * - c_b (pF)
      -
-     - 2.771
-     - 3.043
-     - 2.499
+     - 3.203
+     - 3.518
+     - 2.888
    * - c_top_a, c_top_b (pF)
      -
-     - 0.079, 0.040
-     - 0.076, 0.038
-     - 0.100, 0.061
+     - 0.080, 0.041
+     - 0.077, 0.039
+     - 0.101, 0.062
    * - c_pad (pF)
      -
-     - 0.260
-     - 0.265
-     - 0.255
+     - 0.691
+     - 0.695
+     - 0.686
    * - q_a, q_b (fC)
      -
-     - -11.3, -10.2
-     - -4.6, -3.6
-     - -5.2, -4.5
+     - -11.3, -10.1
+     - -4.5, -3.5
+     - -5.1, -4.6
    * - v_trip (mV)
      -
      - -0.05
@@ -1089,11 +1118,12 @@ gives its results.
      - 0.74
    * - largest Vx error against the transistors (%)
      - at most 3
+     - 0.15
      - 0.17
-     - 0.20
-     - 0.16
+     - 0.14
 
-c_b holds the 0.24 pF MIM that compensates the pad cell. The largest error
+c_b holds the 0.671 pF MIM that compensates the pad cell, and c_pad the
+pad cell's ESD devices and extracted wiring. The largest error
 falls in range B untouched at every corner, where the routing estimates of
 the top cell, which the block runs leave out, weigh most. The parameters
 describe the IP with the kit's analog pad cell on pad, since its capacitance

@@ -425,10 +425,12 @@ unchanged.
 =================
 
 The table below splits the untouched Vx error of range B, the worst range,
-with the pad cell in place. The budget column comes from the plan. The measured
-column comes from top_b on the extracted pump, bank and comparator, and
-from pump_charge on the extracted pump with the schematic bank and
-comparator.
+with the pad cell and its extracted wiring in place. The budget column comes
+from the plan. The measured column comes from top_b and pump_charge in the
+CI run of commit 750b7c4 (extracted blocks, and for pump_charge the
+extracted pump with the schematic bank and comparator). The leakage line
+comes from the earlier netlist with the 0.24 pF compensation and was not
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -440,15 +442,15 @@ comparator.
    * - MIM density, cap corners wcs and bcs
      - 5.3%
      - Vx = 3 x 0.9/1.9 = 1.421 V at bcs
-     - with all below, -5.02% at fast_hot and +4.52% at slow_cold (top_b)
-   * - pad cell and pad junctions, less the 0.24 pF compensation
+     - with all below, -5.03% at fast_hot and +4.56% at slow_cold (top_b)
+   * - pad cell, its wiring and pad junctions, less the 0.671 pF compensation
      - 0.5%
-     - pad cell 0.2 to 0.27 pF over the swing, 25 fF left against 5 pF
-     - -0.09% at tt (top_b)
+     - pad cell 0.2 to 0.27 pF over the swing and 0.43 pF of wiring, 25 fF left against 5 pF
+     - -0.06% at tt (top_b)
    * - charge injection, feedthrough and comparator reset
      - 0.5%
      - 35 fC on the shared node, reset after the decision
-     - 0.21 to 0.39 fC over the corners (pump_charge)
+     - 0.52 to 0.71 fC over the corners (pump_charge)
    * - settling and leakage
      - 0.2%
      - 20 time constants a phase, pad cell leakage at 85 C
@@ -456,7 +458,7 @@ comparator.
    * - margin
      - 1.5%
      -
-     - 2.98% left at fast_hot
+     - 2.97% left at fast_hot
 
 The leakage figure is the difference between top_b at fast_hot as committed
 (-5.02%) and the same run with the breakdown branch of the kit's antenna
@@ -543,15 +545,59 @@ The vddd_off runs at the three slow crossings printed their current, but
 signoff held the figure as not measured, since a value of 4e-5 uA looked to
 it like a missing unit prefix. The bench now lists the figure in as_printed.
 
+The runs above were made on the netlist before the drawn clock generator and
+level shifters and the pad cell's wiring, and were not made again. The
+supplies were then also run apart, on the netlist of commit 750b7c4 with
+every block but the debounce extracted. slow_cold_split is ss at -40 C with
+vdd at 3.6 V and vddd at 1.08 V, the level-up's weakest case, with wcs
+passives. fast_hot_split is ff at 85 C with vdd at 3.0 V and vddd at 1.32 V,
+with bcs passives, and slow_hot is ss at 85 C with vdd at 3.0 V and vddd at
+1.08 V, with wcs passives. Every run finished and every figure meets its
+row. The table below gives the results of `make crossings` for these three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dead time rise, fall (clockgen)
+     - strobe width, reset before p2 (clockgen)
+     - resolve at 50 mV (resolve)
+     - vdd with vddd off (vddd_off)
+     - decisions, flag checks (top_range)
+   * - slow_cold_split
+     - 22.9, 21.7 ns
+     - 90, 70 ns
+     - 7.09 ns
+     - 0.04 nA
+     - TR_SCS
+   * - fast_hot_split
+     - 36.1, 34.2 ns
+     - 114, 117 ns
+     - 10.85 ns
+     - 3.5 nA
+     - TR_FHS
+   * - slow_hot
+     - 42.6, 40.5 ns
+     - 168, 141 ns
+     - 13.28 ns
+     - 0.35 nA
+     - TR_SH
+
+No case failed or stopped, so none is kept as a row of signoff/cotap.toml.
+
 4 Run times
 ===========
 
-The whole-circuit benches run on the extracted pump, bank and comparator,
-with the routed debounce as kit standard cells, at reltol 1e-5 (1.20, 1.25).
-The table below gives the time of each run of `signoff run
-signoff/cotap.toml` from the time stamps of its deck and its log, with up to
-eight runs at once on the 8 cores, each on one ngspice thread. The sign-off
-run holds power_a at tt and power_b at fast_hot only.
+The whole-circuit benches run on the extracted pump, bank, comparator, clock
+generator and level shifters, with the routed debounce as kit standard
+cells, at reltol 1e-5 and trtol 1 with a 200 ns tran step (1.20, 1.25, 1.27,
+1.32). The table below gives the time of each run of `signoff run
+signoff/cotap.toml` in the CI run of commit 750b7c4, from the time stamps of
+its deck and its log, with up to eight runs at once on the 8 cores, each on
+one ngspice thread. Other runs of the project (`make sim`, `make offset`,
+`make flow` on another clone) shared the machine during that CI run, so the
+times are longer than the machine gives alone. The sign-off run holds
+power_a at tt and power_b at fast_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -562,49 +608,61 @@ run holds power_a at tt and power_b at fast_hot only.
      - fast_hot
      - Budget
    * - top_a
-     - 473 s
-     - 480 s
-     - 444 s
+     - 920 s
+     - 960 s
+     - 918 s
      - 300 s
    * - top_b
-     - 445 s
-     - 469 s
-     - 428 s
+     - 923 s
+     - 939 s
+     - 864 s
      - 300 s
    * - top_range
-     - 437 s
-     - 417 s
-     - 396 s
+     - 840 s
+     - 847 s
+     - 835 s
      - 300 s
+   * - top_duty
+     - 435 s
+     - 466 s
+     - 428 s
+     -
+   * - top_vr
+     - 215 s
+     - 244 s
+     - 216 s
+     -
    * - power_a
-     - 179 s
+     - 331 s
      -
      -
      - 120 s
    * - power_b
      -
      -
-     - 165 s
+     - 295 s
      - 120 s
    * - model
-     - 202 s
-     - 209 s
-     - 201 s
+     - 413 s
+     - 408 s
+     - 392 s
      - 180 s
    * - offset, per sample
-     - 7 s
-     - 7 s
-     - 7 s
+     - 34 s
+     -
+     -
      - 30 s
 
-Every whole-circuit bench is over the budget of the plan since the debounce
-came into the top cell (1.25), and the model bench, whose comparison holds
-two whole-circuit runs, is 12% over. The offset times are the mean over 30
-mismatch samples at each corner, run with the kit's mismatch libraries from
-decks outside the sign-off command, with at most 8.6 s for a sample. `signoff
-run` takes its 30 samples at tt. A whole `signoff run` of signoff/cotap.toml,
-with its three planted faults, took 110 CPU minutes and 21.6 minutes on the
-8 cores, of which the faults took 6.7 minutes after the rows.
+Every whole-circuit bench is about three times over the budget of the plan.
+The routed debounce tripled the cost of a time point (1.25), trtol=1 adds
+about 1.4 times (1.27), and the same runs took about 1.9 times as long per
+period on this machine as the landed sign-off run had measured (1.32). That
+CI run took 46.6 minutes on the 8 cores from the start of .ci/run to its
+last line, against the 30 minutes that CI aims at, and the runs of
+signoff/cotap.toml above add up to about 220 minutes with another 27 for
+the planted faults. The CPU time of the whole CI therefore stands above the
+200 minutes that would let it finish on 2 cores within its 120 minutes.
+This is open.
 
 5 Electrode sweep
 =================
@@ -675,8 +733,8 @@ after C and c_pad. The comparator's trip point comes from the offset bench
 without mismatch. The model is then run in Icarus and compared with two
 whole-circuit runs of two periods, one in each range, at C (decision at T)
 and 2 C (decision at 2T). The table below gives the parameters and the
-agreement from `signoff sim signoff/cotap.toml model` at each corner, on the
-extracted core.
+agreement from the model bench of `signoff run signoff/cotap.toml` in the
+CI run of commit 750b7c4, on the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -686,43 +744,44 @@ extracted core.
      - slow_cold
      - fast_hot
    * - C, range A
-     - 10.337 pF
-     - 11.354 pF
-     - 9.320 pF
+     - 10.769 pF
+     - 11.828 pF
+     - 9.709 pF
    * - C, range B
-     - 2.771 pF
-     - 3.043 pF
-     - 2.499 pF
+     - 3.203 pF
+     - 3.518 pF
+     - 2.888 pF
    * - c_top, range A
-     - 79 fF
-     - 76 fF
-     - 100 fF
+     - 80 fF
+     - 77 fF
+     - 101 fF
    * - c_top, range B
-     - 40 fF
-     - 38 fF
-     - 61 fF
+     - 41 fF
+     - 39 fF
+     - 62 fF
    * - c_pad
-     - 260 fF
-     - 265 fF
-     - 255 fF
+     - 691 fF
+     - 695 fF
+     - 686 fF
    * - q, range A
      - -11.3 fC
-     - -4.6 fC
-     - -5.2 fC
-   * - q, range B
-     - -10.2 fC
-     - -3.6 fC
      - -4.5 fC
+     - -5.1 fC
+   * - q, range B
+     - -10.1 fC
+     - -3.5 fC
+     - -4.6 fC
    * - trip point above vth
      - -0.05 mV
      - -0.55 mV
      - 0.74 mV
    * - largest Vx error
+     - 0.15%
      - 0.17%
-     - 0.20%
-     - 0.16%
+     - 0.14%
 
-C in range B holds the 0.24 pF compensation beside the fixed section. The
+C in range B holds the 0.671 pF compensation beside the fixed section, and
+c_pad the pad cell's extracted wiring (1.28). The
 largest error is in range B untouched at every corner, where the routing
 estimates of the top netlist (20 fF on top, 10 fF on pad) are left out of
 the block runs, so a slip in them reaches the comparison and not the

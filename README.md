@@ -27,44 +27,55 @@ The pump switches, the capacitor bank, the comparator, the clock generator and b
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/cotap.toml`, which simulates the extracted pump, bank and comparator with the schematic clock generator, level shifters, the routed debounce as kit standard cells and the wire loads of the routing between blocks, at reltol 1e-5. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do; the power at the other corners comes from the runs of `make datasheet` (`signoff sim signoff/cotap.toml power_a --corner CORNER`, and power_b) on the same netlist. The offset at slow_cold and fast_hot comes from 30 mismatch samples of the extracted comparator run from decks outside the sign-off command, which takes its 30 samples at tt. The table below lists the specification's figures.
+The figures below come from `signoff run signoff/cotap.toml` in the continuous integration run (.ci/run) of commit 750b7c4 on a clean clone, which ended in SIGNOFF PASS for every configuration with 359 passed and 0 failed. It simulates the extracted pump, bank, comparator, clock generator and level shifters with the routed debounce as kit standard cells, the kit's pad cell with its extracted wiring and the estimated routing between blocks, at reltol 1e-5 and trtol 1. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do, and takes its 30 offset samples at tt. The power at the other corners comes from `signoff sim signoff/cotap.toml power_a power_b --corner CORNER`, and the offset at slow_cold and fast_hot from `make offset`, on the same netlist. The table below lists the specification's figures.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run, source |
 |---|---|---|---|---|---|
-| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, extracted |
-| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, extracted |
-| Vx separation, range A | >= 0.40 V | 0.490 V | 0.496 V | 0.481 V | top_a, extracted |
-| Vx separation, range B | >= 0.40 V | 0.462 V | 0.468 V | 0.454 V | top_b, extracted |
-| untouched Vx error, range A | +-8 % | +0.29 % | +4.95 % | -4.81 % | top_a, extracted |
-| untouched Vx error, range B | +-8 % | -0.09 % | +4.52 % | -5.02 % | top_b, extracted |
-| lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted |
-| lowest voltage of top, range B | >= -0.3 V | 0.716 V | 0.759 V | 0.681 V | top_b, extracted |
-| comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.98 mV | -7.25 mV, +6.87 mV | -7.95 mV, +9.55 mV | offset, extracted comparator |
-| total power, range A, touched | <= 4.5 uW at tt | 2.40 uW | 2.43 uW | 2.78 uW | power_a, extracted |
-| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 0.92 uW | 0.85 uW | 1.39 uW | power_b, extracted |
-| model Vx against the transistors, largest error | <= 3 % | 0.17 % | 0.20 % | 0.16 % | model, model against the extracted core |
+| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, extracted blocks |
+| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, extracted blocks |
+| Vx separation, range A | >= 0.40 V | 0.476 V | 0.482 V | 0.468 V | top_a, extracted blocks |
+| Vx separation, range B | >= 0.40 V | 0.418 V | 0.422 V | 0.411 V | top_b, extracted blocks |
+| untouched Vx error, range A | +-8 % | +0.28 % | +4.94 % | -4.82 % | top_a, extracted blocks |
+| untouched Vx error, range B | +-8 % | -0.06 % | +4.56 % | -5.03 % | top_b, extracted blocks |
+| lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted blocks |
+| lowest voltage of top, range B | >= -0.3 V | 0.721 V | 0.760 V | 0.687 V | top_b, extracted blocks |
+| comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.96 mV | OFFSET_SC | OFFSET_FH | offset, extracted comparator |
+| total power, range A, touched | <= 4.5 uW at tt | 2.69 uW | 2.65 uW | 3.14 uW | power_a, extracted blocks |
+| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 1.20 uW | 1.08 uW | 1.75 uW | power_b, extracted blocks |
+| model Vx against the transistors, largest error | <= 3 % | 0.15 % | 0.17 % | 0.14 % | model, model against the extracted blocks |
 | failed checks of the debounce bench around the model | 0 | 0 of 362 | | | logic, model and RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic, model and RTL in Icarus |
 | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 94.50 ns | | | flow, routed debounce |
 | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.173 ns | | | flow, routed debounce |
 | detailed routing violations | 0 | 0 | | | flow, routed debounce |
 
-signoff prints the transistor rows as met on the schematic, because the clock generator, the level shifters, the debounce and the pad cell have no drawn layout of their own in the top cell. The core that the specification holds on its extraction (pump, bank and comparator) is extracted in every run. At fast_hot the vddd share of the power (0.39 uW) is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
+signoff prints the transistor rows as met on the schematic, because the debounce and the pad cell have no drawn layout of their own and the top cell is not drawn. Every block of the IP but the debounce is extracted in every run. The separation of range B meets its limit of 0.40 V but not the stretch of 0.45 V. With the pad cell's capacitance P compensated on top, the separation is VR C / (3C + 2P), about 0.42 V in range B with P near 0.67 pF, so the stretch is out of reach there with the kit's analog pad cell, while range A keeps 0.47 V and more. The clock generator draws about 0.2 uW more than its schematic did, from the drawn wiring, which is most of the rise of the power figures. At fast_hot the vddd share of the power is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
 
-The project's own rows hold the repairs of the first review and the debounced flag at every corner. The table below gives their figures from the same sign-off run, apart from the charge left on the shared node, which comes from `signoff run signoff/cotap_pump.toml`.
+The project's own rows hold the repairs of the reviews, the debounced flag, the VR interface and the drawn blocks at every corner. The table below gives their figures from the same sign-off run, apart from the block rows, which come from `signoff run` of each block's configuration in the same CI run.
 
 | Figure | Row | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| vdd current with vddd at 0 V | <= 1 uA | 0.1 nA | 0.03 nA | 5.6 nA | vddd_off, extracted |
-| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off, extracted |
-| strobe pulse from the rising clk edge | >= 30 ns | 81 ns | 94 ns | 62 ns | clockgen, schematic |
-| strobe fall before p2 opens | >= 20 ns | 74 ns | 59 ns | 88 ns | clockgen, schematic |
-| charge left on the shared node, range B | +-35 fC | 0.26 fC | 0.21 fC | 0.39 fC | pump_charge of cotap_pump.toml, extracted pump with schematic bank and comparator |
-| LU.b and wide-line spacing violations, drawn blocks | 0 | 0 | | | rules, drawn GDS |
-| debounced flag before and after its samples at 5.5T and 11.5T, range A | 4 of 4 | 4 | 4 | 4 | top_a, extracted core, routed debounce |
-| the same, range B | 4 of 4 | 4 | 4 | 4 | top_b, extracted core, routed debounce |
-| decisions right with range changes in mid precharge and mid share | 11 of 11 | 11 | 11 | 11 | top_range, extracted core, routed debounce |
-| debounced flag before and after its samples at 6.5T and 11.5T, with the range changes | 4 of 4 | 4 | 4 | 4 | top_range, extracted core, routed debounce |
+| vdd current with vddd at 0 V | <= 1 uA | 0.10 nA | 0.03 nA | 5.6 nA | vddd_off, extracted blocks |
+| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off, extracted blocks |
+| strobe pulse from the rising clk edge | >= 30 ns | 104 ns | 121 ns | 88 ns | clockgen, extracted clock generator and level-up |
+| strobe fall before p2 opens | >= 20 ns | 92 ns | 74 ns | 103 ns | clockgen, extracted clock generator and level-up |
+| debounced flag before and after its samples at 5.5T and 11.5T, range A | 4 of 4 | 4 | 4 | 4 | top_a, extracted blocks, routed debounce |
+| the same, range B | 4 of 4 | 4 | 4 | 4 | top_b, extracted blocks, routed debounce |
+| decisions right with range changes in mid precharge and mid share | 11 of 11 | 11 | 11 | 11 | top_range, extracted blocks, routed debounce |
+| debounced flag before and after its samples at 6.5T and 11.5T, with the range changes | 4 of 4 | 4 | 4 | 4 | top_range, extracted blocks, routed debounce |
+| decisions right with a 40% clock and 50 ns clock edges, range B | 5 of 5 | 5 | 5 | 5 | top_duty, extracted blocks, routed debounce |
+| debounced flag before and after its sample at 5.4T, same clock | 2 of 2 | 2 | 2 | 2 | top_duty, extracted blocks, routed debounce |
+| decisions right, VR through 10 kOhm with 2.2 pF at the pin, range A | 3 of 3 | 3 | 3 | 3 | top_vr, extracted blocks |
+| lowest voltage of vr, same VR source | >= -0.3 V | 0.038 V | 0.024 V | 0.057 V | top_vr, extracted blocks |
+| lowest voltage of top, same VR source | >= -0.3 V | 0.187 V | 0.189 V | 0.177 V | top_vr, extracted blocks |
+| Vx separation and untouched error, same VR source | >= 0.40 V, +-8 % | 0.476 V, +0.28 % | 0.482 V, +4.94 % | 0.468 V, -4.82 % | top_vr, extracted blocks |
+| LU.b and wide-line spacing violations, six drawn blocks | 0 | 0 | | | rules, drawn GDS |
+| charge left on the shared node, range B | +-35 fC | 0.58 fC | 0.52 fC | 0.71 fC | pump_charge of cotap_pump.toml, extracted pump |
+| bank capacitance, range A and B | 9.38 to 11.94 pF, 2.79 to 3.55 pF | 10.77, 3.20 pF | 11.83, 3.52 pF | 9.71, 2.89 pF | capbank_block of cotap_capbank.toml, extracted bank |
+| comparator resolve at 50 mV | <= 20 ns | 8.76 ns | 9.71 ns | 8.33 ns | resolve of cotap_comparator.toml, extracted comparator |
+| dead time at every switch gate, rising and falling clk edge | >= 5 ns, <= 200 ns | 29.2, 27.6 ns | 28.0, 26.6 ns | 29.8, 28.2 ns | clockgen_dead of cotap_clockgen.toml, extracted clock generator |
+| level-up delay, worst edge, at the corner and at vdd 3.6 V with vddd 1.08 V | <= 50 ns | 3.70, 4.07 ns | 4.73, 4.37 ns | 3.16, 3.80 ns | levelup_delay of cotap_levelup.toml, extracted level-up |
+| level-down delay, worst edge | <= 20 ns | 2.36 ns | 2.77 ns | 2.06 ns | leveldown_delay of cotap_leveldown.toml, extracted level-down |
 
 `make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.27 pF (range A) and 3.62 pF (range B) at tt, between 12.83 and 15.74 pF and between 3.26 and 4.03 pF over the corners (design notes, section 5).
 
