@@ -569,19 +569,19 @@ row. The table below gives the results of `make crossings` for these three.
      - 90, 70 ns
      - 7.09 ns
      - 0.04 nA
-     - TR_SCS
+     - 11, 4
    * - fast_hot_split
      - 36.1, 34.2 ns
      - 114, 117 ns
      - 10.85 ns
      - 3.5 nA
-     - TR_FHS
+     - 11, 4
    * - slow_hot
      - 42.6, 40.5 ns
      - 168, 141 ns
      - 13.28 ns
      - 0.35 nA
-     - TR_SH
+     - 11, 4
 
 No case failed or stopped, so none is kept as a row of signoff/cotap.toml.
 

@@ -132,14 +132,20 @@ proc figures::minimum {table name} {
     return $lowest
 }
 
-# mean of the product of two columns between t0 and t1, by trapezoids
-proc figures::mean_product {table first second t0 t1} {
-    set a [column $table $first]
-    set b [column $table $second]
+# the rows of a table, once the interval t0 to t1 is known to lie inside it
+proc figures::rows_within {table t0 t1} {
     set rows [dict get $table rows]
     if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
         error "interval $t0 to $t1 does not lie inside the table"
     }
+    return $rows
+}
+
+# mean of the product of two columns between t0 and t1, by trapezoids
+proc figures::mean_product {table first second t0 t1} {
+    set a [column $table $first]
+    set b [column $table $second]
+    set rows [rows_within $table $t0 $t1]
     set sum 0.0
     set previous {}
     foreach row $rows {
@@ -163,10 +169,7 @@ proc figures::mean_product {table first second t0 t1} {
 # mean of one column between t0 and t1, by trapezoids
 proc figures::mean {table name t0 t1} {
     set index [column $table $name]
-    set rows [dict get $table rows]
-    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
-        error "interval $t0 to $t1 does not lie inside the table"
-    }
+    set rows [rows_within $table $t0 $t1]
     set sum 0.0
     foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
         set tp [lindex $previous 0]
@@ -187,10 +190,7 @@ proc figures::mean {table name t0 t1} {
 # largest magnitude of one column between t0 and t1, at the table's points
 proc figures::peak {table name t0 t1} {
     set index [column $table $name]
-    set rows [dict get $table rows]
-    if {$t0 < [lindex $rows 0 0] || $t1 > [lindex $rows end 0] || $t1 <= $t0} {
-        error "interval $t0 to $t1 does not lie inside the table"
-    }
+    set rows [rows_within $table $t0 $t1]
     set largest 0.0
     foreach row $rows {
         set t [lindex $row 0]

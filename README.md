@@ -87,21 +87,21 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## 3 Use
 
-The table below lists the commands.
+The table below lists the commands, with the time that each took once on a clean clone of commit 750b7c4, run one after the other in the order sim, logic, layout, padcell, pictures, flow, offset and sweep while the CI run of the same commit shared the 8 cores.
 
-| Command | What it does |
-|---|---|
-| `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply |
-| `make logic` | runs the Icarus benches of the debounce around the model and prints failures and unknown_outputs |
-| `make layout` | runs the Magic script of each drawn block into build/layout/ |
-| `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell |
-| `make pictures` | renders each drawn block into build/doc/ with KLayout |
-| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold |
-| `make flow` | runs the debounce through the stock OpenROAD flow into build/flow/, prints its slacks and route violations, writes its routed subcircuit and simulates it at tt |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI |
-| `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each |
-| `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing |
-| `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' |
+| Command | What it does | Time on a clean clone |
+|---|---|---|
+| `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply | 1300 s, with the layouts and the pad wiring first |
+| `make logic` | runs the Icarus benches of the debounce around the model and prints failures and unknown_outputs | 3 s |
+| `make layout` | runs the Magic script of each drawn block into build/layout/ | built by make sim before it |
+| `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell | built by make sim before it (55 s alone) |
+| `make pictures` | renders each drawn block into build/doc/ with KLayout | 4 s |
+| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold | SWEEP_TIME |
+| `make flow` | runs the debounce through the stock OpenROAD flow into build/flow/, prints its slacks and route violations, writes its routed subcircuit and simulates it at tt | 189 s |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
+| `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | OFFSET_TIME |
+| `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing | not run since the pad wiring and the drawn blocks came in, so its curves show the earlier netlist |
+| `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 46.6 minutes (.ci/run, 359 passed, 0 failed) |
 
 They need ngspice, Magic, tclsh, make, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
 
