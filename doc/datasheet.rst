@@ -334,9 +334,9 @@ blocks.
      - V
    * - comparator offset, mean -+ 3 sigma of 30 samples
      - within 30
-     - -7.62, +7.98
-     - -7.25, +6.87
-     - -7.95, +9.55
+     - -7.62, +7.96
+     - -7.25, +6.83
+     - -7.91, +9.54
      - mV
    * - total power, range A, touched
      - at most 4.5 at tt
@@ -397,8 +397,10 @@ points check it in between.
 
 The touch threshold is the electrode capacitance at which Vx crosses VTH,
 interpolated between the two sweep points around it, where the decision
-flips as well. The design value is 1.5 C. The table below gives it from the
-same sweep.
+flips as well. Vx equals VTH at Cp = 1.4 C + 0.4 P, where P is the
+compensated pad capacitance of section 3.3, so the design value is 14.27 pF
+in range A and 3.77 pF in range B. The table below gives the threshold from
+`make sweep` on the netlist of commit 750b7c4 (extracted blocks).
 
 .. list-table::
    :header-rows: 1
@@ -409,19 +411,19 @@ same sweep.
      - fast_hot
      - Design
    * - A (C = 10 pF)
+     - 14.43 pF
+     - 16.00 pF
+     - 12.96 pF
      - 14.27 pF
-     - 15.74 pF
-     - 12.83 pF
-     - 15 pF
    * - B (C = 2.5 pF)
-     - 3.62 pF
-     - 4.03 pF
-     - 3.26 pF
-     - 3.75 pF
+     - 3.79 pF
+     - 4.27 pF
+     - 3.37 pF
+     - 3.77 pF
 
 The spread follows the MIM corners, since VTH is a fixed voltage and Vx
 scales with C against the electrode. An electrode must therefore rise by more
-than 57% (range A) or 61% (range B) of C above its untouched value to be
+than 60% (range A) or 71% (range B) of C above its untouched value to be
 called touched at every corner.
 
 6 Timing
@@ -801,7 +803,14 @@ gives the mean, the sigma and mean -+ 3 sigma against the limit of 30 mV.
      - 0.17 mV
      - 2.60 mV
      - -7.62, +7.96 mV
-OFFSET_ROWS
+   * - slow_cold
+     - -0.21 mV
+     - 2.35 mV
+     - -7.25, +6.83 mV
+   * - fast_hot
+     - 0.81 mV
+     - 2.91 mV
+     - -7.91, +9.54 mV
 
 The figure below gives the samples at tt.
 

@@ -669,11 +669,14 @@ This is open.
 
 `make sweep` runs the whole circuit at eight electrode values in each range,
 0.5 C to 3 C through the 1 kOhm panel resistor, at every corner. Each run
-takes 3.3 periods, and Vx and raw are read at the decision of 3T. All 48
-runs finished. The touch threshold below is the electrode capacitance at
+takes 3.3 periods, and Vx and raw are read at the decision of 3T. On a
+clean clone of commit 750b7c4, with trtol=1, the pad cell's wiring and the
+drawn clock generator and level shifters, all 48 runs finished (1673 s on
+the 8 cores). The touch threshold below is the electrode capacitance at
 which Vx crosses VTH, interpolated between the two points around it, where
-the decision must flip as well. The design value is 1.5 C (15 pF and
-3.75 pF).
+the decision must flip as well. With the pad capacitance P compensated on
+top, Vx equals VTH at Cp = 1.4 C + 0.4 P, which is 14.27 pF and 3.77 pF.
+An earlier text gave 1.5 C here, which was wrong.
 
 .. list-table::
    :header-rows: 1
@@ -683,13 +686,13 @@ the decision must flip as well. The design value is 1.5 C (15 pF and
      - slow_cold
      - fast_hot
    * - A (C = 10 pF)
-     - 14.27 pF
-     - 15.74 pF
-     - 12.83 pF
+     - 14.43 pF
+     - 16.00 pF
+     - 12.96 pF
    * - B (C = 2.5 pF)
-     - 3.62 pF
-     - 4.03 pF
-     - 3.26 pF
+     - 3.79 pF
+     - 4.27 pF
+     - 3.37 pF
 
 The spread follows the MIM corners, since VTH is a fixed voltage and Vx
 scales with C against the electrode.

@@ -14,7 +14,7 @@ its waveforms and made runs outside the sign-off benches (L-1 to L-7). A
 review of the circuit that met every row of the specification made more
 such runs on the extracted core (M-1 to M-10). The rows below with an M-id
 are the findings that the drawn clock generator and level shifters came
-with; M-5 is covered in part, and M-8 and M-10 are still open.
+with; M-5 is covered in part, and M-8 is still open.
 
 2 Findings
 ==========
@@ -250,3 +250,11 @@ that covers it. A run that comes with a part not built yet is named as such.
        simulates.
      - Each README command run once on a clean clone, with its time in
        README.md.
+   * - M-10
+     - The datasheet gave the design threshold as 1.5 C, where Vx equals
+       VTH at 1.4 C, so a measured threshold read 5% low when it was high.
+     - minor
+     - The design value is now 1.4 C + 0.4 P with the compensated pad
+       capacitance P (14.27 pF and 3.77 pF), in the datasheet and the design
+       notes.
+     - Read in the datasheet, section 5, against make sweep.

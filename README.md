@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/cotap.toml` in the continuous i
 | untouched Vx error, range B | +-8 % | -0.06 % | +4.56 % | -5.03 % | top_b, extracted blocks |
 | lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted blocks |
 | lowest voltage of top, range B | >= -0.3 V | 0.721 V | 0.760 V | 0.687 V | top_b, extracted blocks |
-| comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.96 mV | OFFSET_SC | OFFSET_FH | offset, extracted comparator |
+| comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.96 mV | -7.25 mV, +6.83 mV | -7.91 mV, +9.54 mV | offset, extracted comparator |
 | total power, range A, touched | <= 4.5 uW at tt | 2.69 uW | 2.65 uW | 3.14 uW | power_a, extracted blocks |
 | total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 1.20 uW | 1.08 uW | 1.75 uW | power_b, extracted blocks |
 | model Vx against the transistors, largest error | <= 3 % | 0.15 % | 0.17 % | 0.14 % | model, model against the extracted blocks |
@@ -77,7 +77,7 @@ The project's own rows hold the repairs of the reviews, the debounced flag, the 
 | level-up delay, worst edge, at the corner and at vdd 3.6 V with vddd 1.08 V | <= 50 ns | 3.70, 4.07 ns | 4.73, 4.37 ns | 3.16, 3.80 ns | levelup_delay of cotap_levelup.toml, extracted level-up |
 | level-down delay, worst edge | <= 20 ns | 2.36 ns | 2.77 ns | 2.06 ns | leveldown_delay of cotap_leveldown.toml, extracted level-down |
 
-`make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.27 pF (range A) and 3.62 pF (range B) at tt, between 12.83 and 15.74 pF and between 3.26 and 4.03 pF over the corners (design notes, section 5).
+`make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.43 pF (range A) and 3.79 pF (range B) at tt, between 12.96 and 16.00 pF and between 3.37 and 4.27 pF over the corners, against design values of 14.27 pF and 3.77 pF (design notes, section 5).
 
 The datasheet (doc/datasheet.rst) describes the IP for integration, with its curves drawn by `make datasheet`, the model's parameters at every corner and an estimate of the noise of a decision.
 
@@ -96,10 +96,10 @@ The table below lists the commands, with the time that each took once on a clean
 | `make layout` | runs the Magic script of each drawn block into build/layout/ | built by make sim before it |
 | `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell | built by make sim before it (55 s alone) |
 | `make pictures` | renders each drawn block into build/doc/ with KLayout | 4 s |
-| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold | SWEEP_TIME |
+| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold | 1673 s, all 48 runs finished |
 | `make flow` | runs the debounce through the stock OpenROAD flow into build/flow/, prints its slacks and route violations, writes its routed subcircuit and simulates it at tt | 189 s |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
-| `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | OFFSET_TIME |
+| `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | 3142 s, 30 samples at each corner one at a time |
 | `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing | not run since the pad wiring and the drawn blocks came in, so its curves show the earlier netlist |
 | `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 46.6 minutes (.ci/run, 359 passed, 0 failed) |
 
