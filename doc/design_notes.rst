@@ -658,10 +658,10 @@ The routed debounce tripled the cost of a time point (1.25), trtol=1 adds
 about 1.4 times (1.27), and the same runs took about 1.9 times as long per
 period on this machine as the landed sign-off run had measured (1.32). That
 CI run took 46.6 minutes on the 8 cores from the start of .ci/run to its
-last line, against the 30 minutes that CI aims at, and the runs of
-signoff/cotap.toml above add up to about 220 minutes with another 27 for
-the planted faults. The CPU time of the whole CI therefore stands above the
-200 minutes that would let it finish on 2 cores within its 120 minutes.
+last line. The CI run of commit c8fd499, alone on the machine, took
+42.0 minutes and 232 CPU minutes (the shell's time of .ci/run), with top_a
+at 706 to 873 s. Both stand above the 30 minutes that CI aims at and the
+200 CPU minutes that would let it finish on 2 cores within its 120 minutes.
 This is open.
 
 5 Electrode sweep

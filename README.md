@@ -101,7 +101,7 @@ The table below lists the commands, with the time that each took once on a clean
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
 | `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | 3142 s, 30 samples at each corner one at a time |
 | `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing | not run since the pad wiring and the drawn blocks came in, so its curves show the earlier netlist |
-| `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 46.6 minutes (.ci/run, 359 passed, 0 failed) |
+| `make test` | builds the layouts and runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 46.6 minutes (.ci/run, 359 passed, 0 failed); 42.0 minutes and 232 CPU minutes for commit c8fd499 alone on the machine |
 
 They need ngspice, Magic, tclsh, make, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
 
