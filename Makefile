@@ -6,11 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 PADCELL := build/padcell/padcell_wiring.spice
+COSIM   := build/cosim/cotap_debounce
 
-.PHONY: sim logic layout padcell pictures sweep crossings offset flow datasheet datasheet-tools test
+.PHONY: sim logic layout padcell cosim pictures sweep crossings offset flow datasheet datasheet-tools test
 
 # whole circuit and power at the typical corner
-sim: layout $(PADCELL)
+sim: layout $(PADCELL) $(COSIM)
 	signoff sim signoff/cotap.toml top_a --corner tt
 	signoff sim signoff/cotap.toml power_a --corner tt
 
@@ -36,6 +37,14 @@ $(PADCELL): layout/padcell.tcl benches/top/padcell.tcl
 		|| { tail -20 build/padcell/extract.log; exit 1; }
 	tclsh benches/top/padcell.tcl build/padcell/sg13g2_IOPadAnalog_flat.spice $@
 
+# debounce RTL for d_cosim, the debounce of the whole-circuit benches whose
+# question is analog
+cosim: $(COSIM)
+
+$(COSIM): rtl/cotap_debounce.sv benches/top/debounce_cosim.v
+	@mkdir -p build/cosim
+	iverilog -g2012 -s debounce_cosim -o $@ benches/top/debounce_cosim.v rtl/cotap_debounce.sv
+
 # pictures of the drawn blocks
 PICTURES := $(patsubst build/layout/%.gds,build/doc/%.png,$(LAYOUTS))
 
@@ -52,7 +61,7 @@ SWEEP_B  := 1.25p,1.875p,2.5p,3.125p,3.75p,5p,6.25p,7.5p
 BANK_A   := 10p
 BANK_B   := 2.5p
 
-sweep: layout $(PADCELL)
+sweep: layout $(PADCELL) $(COSIM)
 	@mkdir -p build/sweep
 	@for corner in $(CORNERS); do \
 	    for range in a b; do \
@@ -67,14 +76,14 @@ sweep: layout $(PADCELL)
 
 # each block's shortest bench at the crossings of the ranges, once
 CROSSINGS        := slow_cold,fast_hot_low,slow_bcs_low,slow_bcs_high,fast_wcs_low,fast_wcs_high
-CROSSING_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block top_range
+CROSSING_BENCHES := clockgen vddd_off capbank_block resolve comparator_block pump_block top_range debounce_block
 
 # the supplies apart, with the benches that hang on both domains
 SPLIT_CROSSINGS  := slow_cold_split,fast_hot_split,slow_hot
-SPLIT_BENCHES    := clockgen top_range resolve vddd_off
+SPLIT_BENCHES    := clockgen top_range resolve vddd_off debounce_block
 CROSSING_JOBS    ?= 6
 
-crossings: layout $(PADCELL)
+crossings: layout $(PADCELL) $(COSIM)
 	@mkdir -p build/crossings
 	@for run in $(foreach bench,$(CROSSING_BENCHES),$(bench)@$(CROSSINGS)) \
 	        $(foreach bench,$(SPLIT_BENCHES),$(bench)@$(SPLIT_CROSSINGS)); do \
@@ -84,14 +93,10 @@ crossings: layout $(PADCELL)
 	    grep -h "^$$bench [a-z_]*:" $$out.log; \
 	done
 
-# debounce through the stock flow, then its routed netlist on transistors at tt
+# debounce through the stock flow and its routed subcircuit; the sign-off
+# bench debounce_block simulates that subcircuit at every corner
 flow:
 	tclsh flow/run.tcl build/flow
-	@signoff sim benches/blocks/debounce.toml debounce_block --corner tt > build/flow/debounce_block.log 2>&1 \
-		|| { tail -20 build/flow/debounce_block.log; exit 1; }
-	@grep -h '^debounce_block tt:' build/flow/debounce_block.log
-	@grep -Eq '^debounce_block tt:.* touch_wrong=0(,|$$)' build/flow/debounce_block.log \
-		|| { echo "touch of the routed debounce is wrong or missing"; exit 1; }
 
 # datasheet curves from their own runs, one --out folder a run
 DATASHEET     := build/datasheet
@@ -101,9 +106,9 @@ SWEEP_DATA    := $(foreach corner,$(CORNERS),build/sweep/$(corner)_a.dat build/s
 DATASHEET_PNG := $(patsubst %,doc/datasheet_%.png,transfer offset power timing)
 
 # A change to a netlist, a deck or a drawn block makes every run again.
-SIMULATED     := $(wildcard spice/*.spice benches/*/*.sp benches/*/*.spice) $(LAYOUTS) $(PADCELL)
+SIMULATED     := $(wildcard spice/*.spice benches/*/*.sp benches/*/*.spice) $(LAYOUTS) $(PADCELL) $(COSIM)
 
-datasheet: datasheet-tools layout $(PADCELL) $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
+datasheet: datasheet-tools layout $(PADCELL) $(COSIM) $(foreach corner,$(CORNERS),$(DATASHEET)/model_$(corner).params) \
 		$(DATASHEET_PNG) $(DATASHEET)/timing.dat \
 		$(foreach corner,$(CORNERS),$(DATASHEET)/noise_$(corner).log)
 	@cat $(DATASHEET)/power.dat $(DATASHEET)/timing.dat
@@ -190,7 +195,7 @@ doc/datasheet_%.png: $(DATASHEET)/datasheet_%.png
 	cp $< $@
 
 # what CI runs, after the list of open items
-test: layout $(PADCELL) flow
+test: layout $(PADCELL) $(COSIM) flow
 	@echo "Open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	tclsh tests/run.tcl $(CONFIGS)

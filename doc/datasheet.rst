@@ -100,7 +100,10 @@ The table below lists the pins of the top cell cotap.
      - debounced touch flag, 1 = touched
 
 The touch output and rst_n belong to the debounce, whose routed netlist is
-in the top cell, so every whole-circuit run takes it on transistors.
+in the top cell beside the analog core. The whole-circuit runs whose
+question is analog take the debounce's RTL in Icarus behind the same kit
+cells on its pins, and those on the debounce's own transistors (the power,
+the 40% clock and the logic supply off) take the routed netlist.
 
 3 Operating conditions
 ======================
@@ -997,9 +1000,13 @@ The table below lists the views of the IP.
    * - View
      - Where
      - Made by
-   * - SPICE subcircuits of every block and the top cell
+   * - SPICE subcircuits of every block, the analog core and the top cell
      - spice/
      - written by hand
+   * - top cell with the debounce's RTL in Icarus (d_cosim), for mixed-level
+       simulation
+     - benches/top/cotap_cosim.spice, image in build/cosim/
+     - written by hand, image by `make cosim`
    * - Magic layout scripts of the pump, capacitor bank and comparator
      - layout/, GDS in build/layout/
      - `make layout`

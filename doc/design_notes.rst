@@ -421,6 +421,61 @@ now gives 200 ns in its tran line, so the quiet phases take fewer steps and
 the edges stay under the truncation-error control. The tolerances are
 unchanged.
 
+1.33 CI's CPU time with the routed debounce in every bench
+----------------------------------------------------------
+
+The CI run of commit da83d14 took 107 CPU minutes on one machine and that of
+commit c8fd499 232 CPU minutes on another, so CI on a machine of 2 slower
+cores would pass its 120 minutes. About 95% of it is signoff/cotap.toml,
+and the routed debounce's 25 standard cells are about 63% of every
+whole-circuit time point (1.25). The whole-circuit benches are now
+mixed-level. The top netlist is split into the analog core
+(spice/cotap_core.spice) and the top cell (spice/cotap.spice, core and
+routed debounce). The RTL view (benches/top/cotap_cosim.spice) puts the
+core beside the debounce's RTL in Icarus through ngspice's d_cosim, behind
+the kit's buffers that the flow placed on the debounce's pins, so raw,
+clk, range_a and rst_n see the same input cells. The benches whose question
+is analog run the RTL view (top_a, top_b, top_range, top_vr, the model's
+whole-circuit runs, the sweep, the datasheet's runs and the crossings), and
+those whose question is the routed registers keep the routed netlist
+(top_duty, the power benches, vddd_off and debounce_block). top_a at tt
+gives the same decisions, Vx to 0.1 mV, lowest top and flag on both views
+(section 4).
+
+The image is compiled from the RTL and not from the flow's gate netlist
+with the kit's cell models. The RTL builds in under a second with no flow
+run, so `make sweep` and `make datasheet` do not wait for the flow, and the
+routed netlist is judged on transistors at every corner by top_duty and by
+debounce_block, which now holds its set, clear and restart after a range
+change with 5 ns and 50 ns clock edges as rows of signoff/cotap.toml.
+
+The offset bench took 17 CPU s a sample. Its judged decision is latched
+some 20 ns after the strobe at 320 ns, yet each of its 13 runs went on to
+600 ns in steps of at most 1 ns. Each run now ends at 400 ns with steps of
+at most 5 ns, and the window is 100 mV wide, which takes 12 runs to reach
+0.1 mV. The 30 samples at tt gave the same offset to the last digit as
+before (signoff sim at tt on both, section 4), at 11 CPU s a sample. The
+pad-wire fault aimed at model_vx_agreement, which signoff reruns at every
+corner of the row, so it aims at model_vx_agreement_typical now, the same
+figure at tt.
+
+1.34 The debounce in d_cosim
+----------------------------
+
+Four hazards of the RTL view were met, and each is handled as given here.
+An input bridge with a band between in_low and in_high hands Icarus X, and
+Verilog counts 1 to X and X to 0 as two falling edges, so every falling
+clk edge clocked the count twice. Each bridge has one threshold at half
+vddd. A reset held low from the operating point reaches Icarus as no edge,
+so the registers stayed unknown. rst_n in every whole-circuit bench starts
+high and pulses low from 20 ns to 0.4T, the routed benches included. With
+no image at the path of sim_args, ngspice prints that it cannot open the
+file and runs on with touch held low, and exits with 0. signoff then fails
+the run, the model bench checks the image before it runs, and
+tests/cosim.test holds a missing image as a failure. ngspice lowers the
+case of that path, so both signoff and the model bench link the image into
+the run folder under a lower-case name.
+
 2 Accuracy budget
 =================
 
@@ -820,3 +875,8 @@ each option.
    * - altermod of the antenna diodes (tt and rs of darea and dperim at 0)
      - The diodes' forward parameters stopped runs with 'timestep too
        small', and these diodes are never forward biased (1.10).
+   * - none for the RTL view
+     - ngspice sets trtol to 1 in a circuit with XSPICE devices (the
+       bridges and d_cosim), the value that the option line gives already,
+       so both views of the whole circuit run at the same options. The
+       bridges keep their default delays of 1 ns.

@@ -12,9 +12,13 @@ on the transistor benches (R-1 and R-2). No circuit was simulated in either
 review. A review of the first whole circuit then read every netlist, plotted
 its waveforms and made runs outside the sign-off benches (L-1 to L-7). A
 review of the circuit that met every row of the specification made more
-such runs on the extracted core (M-1 to M-10). The rows below with an M-id
-are the findings that the drawn clock generator and level shifters came
-with; M-5 is covered in part, and M-8 is still open.
+such runs on the extracted core (M-1 to M-10). The rows M-1 to M-10 are
+the findings that the drawn clock generator and level shifters came with;
+M-5 is covered in part, and M-8 is still open. A review of the drawn leaf
+blocks measured CI's cost and the debounce's share of it (M-11 to M-14),
+and a reading of the revised plan against the project added P-1 to P-5.
+The mixed-level benches cover M-11 and P-1 to P-4. M-12 to M-14 and P-5
+come with the drawn macro, which is not built yet.
 
 2 Findings
 ==========
@@ -180,8 +184,9 @@ that covers it. A run that comes with a part not built yet is named as such.
      - The estimates for the routing between blocks would have been deleted
        with the drawn blocks' own estimates.
      - minor
-     - A group of its own for the routing between blocks in spice/cotap.spice.
-     - Read in spice/cotap.spice.
+     - A group of its own for the routing between blocks, now in
+       spice/cotap_core.spice.
+     - Read in spice/cotap_core.spice.
    * - M-1
      - The kit's pad cell was simulated from its schematic, which holds its
        ESD devices only. Its drawn pad metal and wiring put 0.42 pF more on
@@ -258,3 +263,68 @@ that covers it. A run that comes with a part not built yet is named as such.
        capacitance P (14.27 pF and 3.77 pF), in the datasheet and the design
        notes.
      - Read in the datasheet, section 5, against make sweep.
+   * - M-11
+     - CI took 107 CPU minutes on one machine and 232 on another, so a
+       machine of 2 slower cores would pass CI's 120 minutes. The routed
+       debounce was about 63% of every whole-circuit time point.
+     - serious
+     - Mixed-level benches: the debounce's RTL in Icarus through d_cosim
+       where the question is analog, the routed netlist where it is the
+       debounce's transistors (design notes 1.33).
+     - The CPU time of .ci/run against that of commit da83d14 on one
+       machine (design notes, section 4). tests/cosim.test for the flag
+       of the RTL view.
+   * - P-1
+     - With the RTL in top_a, top_b and top_range, no corner would see the
+       routed debounce clear its flag or restart its count on transistors.
+     - serious
+     - debounce_block joins signoff/cotap.toml at every corner and the
+       crossings.
+     - Rows debounce_set, debounce_clear and debounce_restart at every
+       corner with 5 ns and 50 ns clock edges.
+   * - P-2
+     - cotap_debounce's entry named top_a, which would no longer simulate
+       it.
+     - serious
+     - Its entry names debounce_block.
+     - signoff validate and the sign-off run.
+   * - P-3
+     - The two faults that patched spice/cotap.spice would miss the RTL
+       view.
+     - serious
+     - The analog core is its own netlist, spice/cotap_core.spice, which
+       both views instantiate, and both patches apply to it.
+     - bottom_plate_swap (routed view, top_duty) and pad_wire_picofarads
+       (RTL view, model bench) caught in the faults group.
+   * - P-4
+     - The budget allowed too much CPU.
+     - serious
+     - The whole .ci/run at most 0.65 times the CPU time of da83d14's, side
+       by side on one machine.
+     - The two CPU times in the design notes, section 4.
+   * - M-12
+     - A macro listed whole in every whole-circuit bench would put the
+       debounce's extracted cells back into each of them.
+     - serious
+     - The macro is drawn as cotap_core, listed in the benches, and cotap,
+       signed off by its own configuration.
+     - Not built yet.
+   * - M-13
+     - The datasheet's curves and VR tables come from netlists before the
+       pad wiring and the drawn clock generator.
+     - minor
+     - Take them again on the extracted core.
+     - Not built yet.
+   * - M-14
+     - The layout scripts repeat the same helpers, about 200 lines between
+       the two level shifters.
+     - minor
+     - One file of shared helpers that every script sources.
+     - Not built yet.
+   * - P-5
+     - The compensation MIM and the datasheet's route limit rest on the
+       estimates of 10 fF on pad and 20 fF on top.
+     - serious
+     - Draw both nets short and resize the compensation on their extracted
+       capacitance.
+     - Not built yet.

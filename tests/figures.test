@@ -234,6 +234,91 @@ test duty-short-run {a duty run that ended before 5.65T fails} -body {
 } -returnCodes error -match glob -result {time * lies outside the table}
 
 # -----------------------------------------------------------------------------
+# Debounce bench: set, clear and restart after a range change
+# -----------------------------------------------------------------------------
+
+# touch rises and falls at the times given, in periods, in a table of 12T
+proc debounce_rows {rise fall} {
+    set period [expr {1.0 / 32768}]
+    set rows {{0 0 1.2}}
+    foreach {t before after} [list $rise 0 1.2 $fall 1.2 0] {
+        set edge [expr {$t * $period}]
+        lappend rows [list [expr {$edge - 1e-9}] $before 1.2] [list $edge $after 1.2]
+    }
+    lappend rows [list [expr {12 * $period}] 0 1.2]
+    return [table {time touch vddd} $rows]
+}
+
+proc debounce_checks {rise fall} {
+    set result [figures::debounce [debounce_rows $rise $fall]]
+    return [list [dict get $result set_checks] [dict get $result clear_checks] \
+        [dict get $result restart_checks]]
+}
+
+test debounce-right {known answer: set at 7.5T, cleared at 11.5T, low through the restart} -body {
+    lassign [run_script debounce_right.dat debounce.dat debounce] status output
+    list $status [regexp -line {^set_checks = 2$} $output] \
+        [regexp -line {^clear_checks = 2$} $output] \
+        [regexp -line {^restart_checks = 3$} $output] \
+        [regexp -line {^touch_0725 = 0$} $output] [regexp -line {^touch_0775 = 1$} $output] \
+        [regexp -line {^touch_1125 = 1$} $output] [regexp -line {^touch_1175 = 0$} $output]
+} -result {0 1 1 1 1 1 1 1}
+
+test debounce-no-restart {a count that ignores the range change sets at 4.5T} -body {
+    debounce_checks 4.5 11.5
+} -result {1 2 0}
+
+test debounce-three {a flag set at the third sample after the restart} -body {
+    debounce_checks 6.5 11.5
+} -result {1 2 2}
+
+test debounce-five {a flag set one sample late} -body {
+    debounce_checks 8.5 11.5
+} -result {1 2 3}
+
+test debounce-clear-early {a flag cleared at the third untouched sample} -body {
+    debounce_checks 7.5 10.5
+} -result {2 1 3}
+
+test debounce-clear-late {a flag that never clears} -body {
+    debounce_checks 7.5 13.0
+} -result {2 1 3}
+
+test debounce-rising-edge {a flag that changes at the rising clk edge before each sample} -body {
+    debounce_checks 7.0 11.0
+} -result {1 1 3}
+
+test debounce-inverted {a flag of the wrong sign scores no check} -body {
+    set period [expr {1.0 / 32768}]
+    set rows [list {0 1.2 1.2} [list [expr {7.5 * $period}] 1.2 1.2] \
+        [list [expr {7.5 * $period + 1e-9}] 0 1.2] [list [expr {11.5 * $period}] 0 1.2] \
+        [list [expr {11.5 * $period + 1e-9}] 1.2 1.2] [list [expr {12 * $period}] 1.2 1.2]]
+    set result [figures::debounce [table {time touch vddd} $rows]]
+    list [dict get $result set_checks] [dict get $result clear_checks] \
+        [dict get $result restart_checks]
+} -result {0 0 0}
+
+test debounce-missing {no table: the debounce figures fail and print nothing} -body {
+    lassign [run_script "" debounce.dat debounce] status output
+    list $status [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test debounce-short-run {a run that ended before 11.75T fails} -body {
+    set rows {{0 0 1.2} {350e-6 0 1.2}}
+    figures::debounce [table {time touch vddd} $rows]
+} -returnCodes error -match glob -result {time * lies outside the table}
+
+test debounce-garbled {a table with a word for a number fails} -body {
+    set folder [makeDirectory garbled_[clock clicks]]
+    set handle [open [file join $folder debounce.dat] w]
+    puts $handle " time touch vddd\n 0 0 1.2\n 1e-4 high 1.2\n 4e-4 0 1.2"
+    close $handle
+    set status [catch {exec env SIGNOFF_DIR=$folder tclsh $script debounce 2>@1} output]
+    removeDirectory [file tail $folder]
+    list $status [regexp {not a number} $output]
+} -result {1 1}
+
+# -----------------------------------------------------------------------------
 # Missing and garbled input
 # -----------------------------------------------------------------------------
 

@@ -235,7 +235,8 @@ test netlist-no-devices {a netlist of fill alone fails} -body {
 # Debounce block bench
 # -----------------------------------------------------------------------------
 # The bench runs in plain ngspice around a stand-in debounce, whose touch is a
-# source, and a resistor in place of the kit's inverter.
+# source, and a resistor in place of the kit's inverter. Its table then goes
+# through the figures script, as the sign-off tool runs it.
 proc run_debounce {standin} {
     global root cases
     set handle [open [file join $root benches blocks debounce_block.sp]]
@@ -260,40 +261,41 @@ proc run_debounce {standin} {
         set status [catch {
             exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && ngspice -b run.sp} sh $folder 2>@1
         } output]
+        if {$status == 0 && ![regexp -line -nocase {^\s*error\M} $output]} {
+            set status [catch {
+                exec env SIGNOFF_DIR=$folder tclsh [file join $root benches top figures.tcl] \
+                    debounce 2>@1
+            } output]
+        } else {
+            set status 1
+        }
     } finally {
         removeDirectory [file tail $folder]
     }
 
-    set failed [expr {$status != 0 || [regexp -line -nocase {^\s*error\M} $output]}]
     set figures {}
-    foreach name {touch_wrong touch_rise_edge} {
-        if {[regexp -line "^$name\\s*= (\[-+0-9.eE\]+)\\s*\$" $output -> value]} {
-            dict set figures $name $value
+    foreach name {set_checks clear_checks restart_checks} {
+        if {[regexp -line "^$name = (\\d+)\\s*\$" $output -> value]} {
+            lappend figures $value
         }
     }
-    return [list $failed $figures]
+    return [list $status $figures]
 }
 
-test debounce-on-time {known answer: touch at the fourth edge is right} -body {
-    lassign [run_debounce debounce_on_time.spice] failed figures
-    list $failed [expr {round([dict get $figures touch_wrong])}] \
-        [expr {abs([dict get $figures touch_rise_edge] - 5.5002) < 0.0002}]
-} -result {0 0 1}
+test debounce-on-time {known answer: touch at 7.5T and 11.5T passes every check} -body {
+    run_debounce debounce_on_time.spice
+} -result {0 {2 2 3}}
 
-test debounce-early {touch at the third edge is caught} -body {
-    lassign [run_debounce debounce_early.spice] failed figures
-    list $failed [expr {round([dict get $figures touch_wrong])}] \
-        [expr {abs([dict get $figures touch_rise_edge] - 4.5002) < 0.0002}]
-} -result {0 1 1}
+test debounce-early {touch at the fourth sample without the restart is caught} -body {
+    run_debounce debounce_early.spice
+} -result {0 {1 2 0}}
 
-test debounce-short {touch that falls again before the end is caught} -body {
-    lassign [run_debounce debounce_short.spice] failed figures
-    expr {round([dict get $figures touch_wrong])}
-} -result 1
+test debounce-short {touch that falls two samples early is caught} -body {
+    run_debounce debounce_short.spice
+} -result {0 {2 1 3}}
 
-test debounce-stuck {touch that never rises fails the run} -body {
-    lassign [run_debounce debounce_stuck.spice] failed figures
-    list $failed [dict exists $figures touch_rise_edge]
-} -result {1 0}
+test debounce-stuck {touch that never rises fails set and clear} -body {
+    run_debounce debounce_stuck.spice
+} -result {0 {1 1 3}}
 
 cleanupTests

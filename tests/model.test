@@ -170,12 +170,63 @@ test deck-header {header and cells follow the title line} -body {
     set source [makeFile "Title of a deck\n.param a = 1\n.end" source.sp $folder]
     set env(SIGNOFF_HEADER) /header.spice
     set env(SIGNOFF_NETLIST) /cells.spice
-    model::write_deck $source [file join $folder run.sp]
+    model::write_deck $folder $source [file join $folder run.sp]
     set handle [open [file join $folder run.sp]]
     set lines [lrange [split [read $handle] \n] 0 3]
     close $handle
     removeDirectory deck
     set lines
 } -result {{Title of a deck} {.include /header.spice} {.include /cells.spice} {.param a = 1}}
+
+# a project tree with a deck that includes a netlist, which names an image
+proc image_tree {image} {
+    set folder [makeDirectory tree]
+    file mkdir [file join $folder spice] [file join $folder build] [file join $folder run]
+    makeFile "Title\n.include spice/top.spice\n.include /kit/models.lib\n.end" deck.sp $folder
+    makeFile "* top\n.model deb d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/$image\"\]\n.param b = 2" \
+        top.spice [file join $folder spice]
+    makeFile "image" debounce [file join $folder build]
+    return $folder
+}
+
+test deck-expand {project includes are read in, other includes stay, $ROOT is set} -body {
+    set folder [image_tree debounce]
+    set lines [model::expand $folder [file join $folder deck.sp]]
+    removeDirectory tree
+    string map [list $folder ROOT] [lsearch -all -inline -not -exact $lines {}]
+} -result {Title {* top} {.model deb d_cosim simulation="ivlng" sim_args=["ROOT/build/debounce"]} {.param b = 2} {.include /kit/models.lib} .end}
+
+test deck-image-link {the image is linked into the run folder under a lower-case name} -body {
+    set folder [image_tree debounce]
+    set env(SIGNOFF_HEADER) /header.spice
+    set env(SIGNOFF_NETLIST) /cells.spice
+    model::write_deck $folder [file join $folder deck.sp] [file join $folder run run.sp]
+    set handle [open [file join $folder run run.sp]]
+    set text [read $handle]
+    close $handle
+    set target [file readlink [file join $folder run cosim1]]
+    set result [list [regexp {sim_args=\["\./cosim1"\]} $text] \
+        [expr {$target eq [file join $folder build debounce]}]]
+    removeDirectory tree
+    set result
+} -result {1 1}
+
+test deck-image-missing {a missing image fails the deck} -body {
+    set folder [image_tree nothing]
+    set env(SIGNOFF_HEADER) /header.spice
+    set env(SIGNOFF_NETLIST) /cells.spice
+    set status [catch {model::write_deck $folder [file join $folder deck.sp] \
+        [file join $folder run run.sp]} message]
+    removeDirectory tree
+    list $status [string match {no compiled image */build/nothing for d_cosim*} $message]
+} -result {1 1}
+
+test deck-include-missing {a missing project include fails} -body {
+    set folder [makeDirectory tree]
+    makeFile "Title\n.include spice/none.spice\n.end" deck.sp $folder
+    set status [catch {model::expand $folder [file join $folder deck.sp]} message]
+    removeDirectory tree
+    list $status $message
+} -match glob -result {1 {no file */spice/none.spice}}
 
 cleanupTests

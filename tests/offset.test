@@ -44,6 +44,16 @@ test offset-negative {known answer of the other sign: -12.0 mV} -body {
     list $status [expr {abs($offset + 12.0) < 0.15}]
 } -result {0 1}
 
+test offset-window-edge {an offset of -45 mV still lies inside the window} -body {
+    lassign [run_offset -45m] status offset
+    list $status [expr {abs($offset + 45.0) < 0.15}]
+} -result {0 1}
+
+test offset-beyond-window {an offset of 60 mV lies outside the window and fails} -body {
+    lassign [run_offset 60m] status offset
+    list [expr {$status != 0}] $offset
+} -result {1 {}}
+
 test offset-outside {an offset beyond the window fails and prints no figure} -body {
     lassign [run_offset 0.2] status offset
     list [expr {$status != 0}] $offset

@@ -42,14 +42,14 @@ Xload  rawb   raw    vddd   0    sg13g2_inv_1
 set vth   = "$&vth"
 let half  = vdd/2
 set half  = "$&half"
-let bound = vth - 0.1
+let bound = vth - 0.05
 set low   = "$&bound"
-let bound = vth + 0.1
+let bound = vth + 0.05
 set high  = "$&bound"
 
-* runs 1 and 2 check the window ends, runs 3 to 13 bisect
+* runs 1 and 2 check the window ends, runs 3 to 12 bisect to 0.1 mV
 set run = 1
-repeat 13
+repeat 12
   if $run = 1
     set vin = $low
   end
@@ -68,8 +68,9 @@ repeat 13
   altermod darea  rs = 0
   altermod dperim tt = 0
   altermod dperim rs = 0
-  tran 1n 600n
-  let finished = time[length(time) - 1] gt 599e-9
+  * The judged decision is latched some 20 ns after the strobe of 320 ns.
+  tran 5n 400n
+  let finished = time[length(time) - 1] gt 399e-9
   let touched  = v(dec)[length(v(dec)) - 1] gt $half
   set finished = "$&finished"
   set touched  = "$&touched"

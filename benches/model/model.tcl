@@ -152,13 +152,56 @@ proc model::worst_error {pairs} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# A run deck is the bench deck with the corner's header and cells after its
-# title line.
-proc model::write_deck {source target} {
-    global env
-    set handle [open $source r]
+# The lines of a project file, with the project files that it includes read
+# in and $ROOT set to the project's root. Includes of other files stay.
+proc model::expand {root path {depth 0}} {
+    if {$depth > 8} {
+        error "$path: includes nest deeper than 8 files"
+    }
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
+    set result {}
+    foreach line $lines {
+        set line [string map [list {$ROOT} $root {${ROOT}} $root] $line]
+        if {[regexp -nocase {^\s*\.include\s+['"]?([^'"\s]+)} $line -> name]
+                && [file pathtype $name] eq "relative"} {
+            lappend result {*}[expand $root [file join $root $name] [expr {$depth + 1}]]
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# An Icarus image named in sim_args is linked into the run folder under a
+# lower-case name, since ngspice lowers the case of that path.
+proc model::link_images {lines directory} {
+    set result {}
+    set count 0
+    foreach line $lines {
+        if {[regexp {^(\.model\s.*ivlng.*sim_args\s*=\s*\[\s*")([^"]+)(".*)$} $line -> head image tail]} {
+            if {![file isfile $image]} {
+                error "no compiled image $image for d_cosim (make cosim)"
+            }
+            set place [file join $directory cosim[incr count]]
+            file delete $place
+            file link -symbolic $place $image
+            set line "$head./[file tail $place]$tail"
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# A run deck is the bench deck with the corner's header and cells after its
+# title line, and the project files that it includes read in.
+proc model::write_deck {root source target} {
+    global env
+    set lines [link_images [expand $root $source] [file dirname $target]]
     set handle [open $target w]
     puts $handle [lindex $lines 0]
     puts $handle ".include $env(SIGNOFF_HEADER)"
@@ -171,12 +214,12 @@ proc model::spice {root directory deck} {
     set name [file rootname [file tail $deck]]
     set run [file join $directory $name.sp]
     set log [file join $directory $name.log]
-    write_deck [file join $root $deck] $run
+    write_deck $root [file join $root $deck] $run
     if {[catch {exec ngspice -b $run >& $log} message]} {
         error "$deck failed, see $log"
     }
     set text [read_log $log]
-    if {[regexp -line {^.*(Error|error:|timestep too small).*$} $text line]} {
+    if {[regexp -line {^.*(Error|error:|timestep too small|Unable to open).*$} $text line]} {
         error "$deck: $line"
     }
     return $text

@@ -4,13 +4,12 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range (range_a in units of vddd, held from the start).
 
+.include benches/top/view_cosim.spice
 .include benches/top/supplies.spice
 
-* range and reset pins
+* range pin
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100
-Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
-Rrst   rst_src   rst_n 100
 
 * The finger joins at 1.25T, in mid precharge, so the decision at T sees
 * the untouched electrode and the one at 2T the touched one.
@@ -26,7 +25,7 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0)
 .param stop = {2*period + 50n}
 .csparam period = {period}
 .csparam stop   = {stop}
-.save v(xdut.top)
+.save v(xdut.xcore.top)
 
 .control
 * the kit's antenna diode, as in the top benches
@@ -51,9 +50,9 @@ end
 let found_untouched = 0
 let found_touched   = 0
 let early = period - 100n
-meas tran found_untouched find v(xdut.top) at=$&early
+meas tran found_untouched find v(xdut.xcore.top) at=$&early
 let early = 2*period - 100n
-meas tran found_touched   find v(xdut.top) at=$&early
+meas tran found_touched   find v(xdut.xcore.top) at=$&early
 echo "vx_untouched = $&found_untouched"
 echo "vx_touched = $&found_touched"
 .endc

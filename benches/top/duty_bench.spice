@@ -7,6 +7,7 @@
 .param cbase = 2.5p
 .param range_first = 1
 .param range_then  = 0
+.include benches/top/view_routed.spice
 .include benches/top/top_bench.spice
 
 .param clk_high    = {0.4*period}

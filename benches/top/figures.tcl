@@ -3,8 +3,8 @@
 # =============================================================================
 #
 # Run after a bench as `tclsh benches/top/figures.tcl top C CP`,
-# `tclsh benches/top/figures.tcl vr C CP`, `... range`, `... duty` or
-# `... power`.
+# `tclsh benches/top/figures.tcl vr C CP`, `... range`, `... duty`,
+# `... power` or `... debounce`.
 # The bench writes its table with
 # wr_singlescale and wr_vecnames into $SIGNOFF_DIR. Any fault in the table
 # ends the script with an error before a single figure is printed.
@@ -34,6 +34,14 @@ namespace eval figures {
     # at 5.4T. Its run ends at 5.8T.
     variable duty_judged {1 0  2 1  3 1  4 1  5 1}
     variable duty_flag   {5.4 1}
+
+    # The debounce bench restarts its count at the range change caught at
+    # 3T. The flag must stay low at 4.5T, where four touched samples without
+    # the restart would set it, and up to 6.5T, and it rises at 7.5T and
+    # falls at 11.5T.
+    variable debounce_set     {7.5 1}
+    variable debounce_clear   {11.5 0}
+    variable debounce_restart {4.75 0  5.75 0  6.75 0}
 
     # The VR bench is touched until 2.25T. Its current is taken over the
     # second period, the first one that starts from a touched share.
@@ -310,6 +318,45 @@ proc figures::touch {table flag} {
     return $result
 }
 
+# touch is read at each time given, in periods, against the level given.
+proc figures::held {table checks} {
+    variable period
+
+    set result {}
+    set right 0
+    foreach {time expected} $checks {
+        set t [expr {$time * $period}]
+        set touch [level [value_at $table touch $t] [value_at $table vddd $t]]
+        lappend result [format touch_%04d [expr {round(100 * $time)}]] $touch
+        if {$touch eq $expected} {
+            incr right
+        }
+    }
+    lappend result held_right $right
+    return $result
+}
+
+# set, clear and restart of the debounce alone
+proc figures::debounce {table} {
+    variable debounce_set
+    variable debounce_clear
+    variable debounce_restart
+
+    set result {}
+    foreach {group found} [list set [touch $table $debounce_set] \
+            clear [touch $table $debounce_clear] \
+            restart [held $table $debounce_restart]] {
+        dict for {name value} $found {
+            if {$name in {touch_right held_right}} {
+                lappend result ${group}_checks $value
+            } else {
+                lappend result $name $value
+            }
+        }
+    }
+    return $result
+}
+
 # Power delivered by each source over periods 2 to 4. ngspice counts a
 # source's current into its positive pin, so delivered power is -V I.
 proc figures::power {table} {
@@ -374,8 +421,11 @@ proc figures::main {arguments} {
         power {
             set result [power [read_table [file join $env(SIGNOFF_DIR) power.dat]]]
         }
+        debounce {
+            set result [debounce [read_table [file join $env(SIGNOFF_DIR) debounce.dat]]]
+        }
         default {
-            error "usage: figures.tcl top C CP | vr C CP | range | duty | power"
+            error "usage: figures.tcl top C CP | vr C CP | range | duty | power | debounce"
         }
     }
     foreach {name value} $result {

@@ -4,14 +4,13 @@
 * The deck that includes this file sets cbase (the untouched electrode) and
 * range (range_a in units of vddd).
 
+.include benches/top/view_routed.spice
 .include benches/top/supplies.spice
 
+* The reset in the first precharge comes from supplies.spice (design notes
+* 1.26).
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100
-
-* reset in the first precharge, as in the top benches (design notes 1.26)
-Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
-Rrst   rst_src   rst_n 100
 
 * touched electrode throughout
 Rpanel bondpad panel 1k

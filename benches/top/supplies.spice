@@ -1,14 +1,16 @@
 * =============================================================================
 * supplies.spice : supplies, references, clock and load of the top benches
 * =============================================================================
+* The deck that includes this file also includes one view of the whole
+* circuit, view_cosim.spice or view_routed.spice.
 
-.include spice/cotap.spice
-
-.param period    = {1/32768}
-.param edge      = 5n
-.param clk_high  = {period/2}
-.param clk_edge  = {edge}
-.param vr_source = 1k
+.param period      = {1/32768}
+.param edge        = 5n
+.param clk_high    = {period/2}
+.param clk_edge    = {edge}
+.param vr_source   = 1k
+.param rst_fall    = 20n
+.param rst_release = {0.4*period}
 
 * supplies and references
 Vvdd   vdd     0 {vdd}
@@ -23,7 +25,12 @@ Rvth   vth_src vth 1k
 Vclk   clk_src 0 pulse({vddd} 0 {clk_high} {clk_edge} {clk_edge} {period-clk_high-clk_edge} {period})
 Rclk   clk_src clk 100
 
-Xdut vdd vddd 0 vr vth pad clk range_a rst_n raw touch cotap
+* rst_n pulses low in the first precharge. It starts high, because a reset
+* held low from the operating point gives Icarus no falling edge, and the
+* registers of the RTL view would stay unknown.
+Vrst   rst_src 0 pwl(0 {vddd} {rst_fall} {vddd} {rst_fall+edge} 0
++                    {rst_release} 0 {rst_release+edge} {vddd})
+Rrst   rst_src rst_n 100
 
 * The electrode pin sits on the kit's analog pad cell. The IP takes the pad
 * from the cell's core side, and the panel joins at the bond pad. The kit's

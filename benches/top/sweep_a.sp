@@ -4,5 +4,6 @@ COTAP electrode sweep in range A
 * =============================================================================
 
 .param range = 1
+.include benches/top/view_cosim.spice
 .include benches/top/sweep_bench.spice
 .end

@@ -4,5 +4,6 @@ COTAP electrode sweep in range B
 * =============================================================================
 
 .param range = 0
+.include benches/top/view_cosim.spice
 .include benches/top/sweep_bench.spice
 .end

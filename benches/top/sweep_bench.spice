@@ -1,8 +1,9 @@
 * =============================================================================
 * sweep_bench.spice : Vx and the decision for one electrode value
 * =============================================================================
-* The deck that includes this file sets range (range_a in units of vddd). The
-* electrode value cp comes from the sweep.
+* The deck that includes this file sets range (range_a in units of vddd) and
+* includes a view of the whole circuit. The electrode value cp comes from the
+* sweep.
 
 .include benches/top/supplies.spice
 
@@ -13,8 +14,6 @@
 
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100
-Vrst   rst_src   0 {vddd}
-Rrst   rst_src   rst_n 100
 
 Rpanel bondpad panel 1k
 Cpanel panel   0 {cp}
@@ -22,7 +21,7 @@ Cpanel panel   0 {cp}
 * -----------------------------------------------------------------------------
 * Run and figures
 * -----------------------------------------------------------------------------
-.save v(raw) v(xdut.top)
+.save v(raw) v(xdut.xcore.top)
 * The tran step also caps the time step. The edges are left to the
 * truncation-error control, and the quiet phases take 200 ns steps (design
 * notes 1.32).
@@ -40,8 +39,8 @@ run
 let read_second = 2*period - 100n
 let read_third  = 3*period - 100n
 let raw_third   = 3.25*period
-meas tran vx_second find v(xdut.top) at=$&read_second
-meas tran vx_third  find v(xdut.top) at=$&read_third
+meas tran vx_second find v(xdut.xcore.top) at=$&read_second
+meas tran vx_third  find v(xdut.xcore.top) at=$&read_third
 meas tran raw_level find v(raw)      at=$&raw_third
 
 let vx_v         = vx_third

@@ -3,6 +3,8 @@
 * =============================================================================
 
 .param range = 0
+* The reproducer keeps the routed debounce that it was found with.
+.include benches/top/view_routed.spice
 .include benches/top/sweep_bench.spice
 
 .param cp         = 3.9p

@@ -2,15 +2,15 @@
 * top_bench.spice : whole-circuit stimulus shared by top_a and top_b
 * =============================================================================
 * The deck that includes this file sets cbase (the untouched electrode) and
-* range_first and range_then (range_a before and after 0.25T, in units of vddd).
-
-.param rst_release = {0.4*period}
-.param run_length  = {12.3*period}
+* range_first and range_then (range_a before and after 0.25T, in units of
+* vddd), and includes a view of the whole circuit.
 
 .include benches/top/supplies.spice
 
+.param run_length = {12.3*period}
+
 * -----------------------------------------------------------------------------
-* Range and reset pins
+* Range pin
 * -----------------------------------------------------------------------------
 * The range pin starts in the other range and changes inside the first
 * precharge, so the range latch and the bank's switch-over are exercised at
@@ -18,8 +18,6 @@
 Vrange range_src 0 pwl(0 {range_first*vddd} {0.25*period} {range_first*vddd}
 +                      {0.25*period+edge} {range_then*vddd})
 Rrange range_src range_a 100
-Vrst   rst_src   0 pwl(0 0 {rst_release} 0 {rst_release+edge} {vddd})
-Rrst   rst_src   rst_n 100
 
 * -----------------------------------------------------------------------------
 * Panel and finger
@@ -38,7 +36,7 @@ Vdrain  drain  0 pwl(0 1 {1.25*period} 1 {1.25*period+edge} 0 {7.25*period} 0 {7
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.save v(raw) v(touch) v(vddd) v(xdut.top)
+.save v(raw) v(touch) v(vddd) v(xdut.xcore.top)
 * The tran step also caps the time step. The edges are left to the
 * truncation-error control, and the quiet phases take 200 ns steps (design
 * notes 1.32).
@@ -61,7 +59,7 @@ altermod dperim rs = 0
 run
 let raw   = v(raw)
 let vddd  = v(vddd)
-let top   = v(xdut.top)
+let top   = v(xdut.xcore.top)
 let touch = v(touch)
 wrdata top.dat raw vddd top touch
 .endc

@@ -6,14 +6,13 @@ COTAP whole circuit with range changes in a precharge and in a share phase
 * range B. range_a falls at 1.25T, in mid precharge, and rises again at
 * 6.75T, in mid share.
 
+.include benches/top/view_cosim.spice
 .include benches/top/supplies.spice
 
-* range and reset pins
+* range pin
 Vrange range_src 0 pwl(0 {vddd} {1.25*period} {vddd} {1.25*period+edge} 0
 +                      {6.75*period} 0 {6.75*period+edge} {vddd})
 Rrange range_src range_a 100
-Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
-Rrst   rst_src   rst_n 100
 
 * panel
 Rpanel  bondpad panel 1k

@@ -43,9 +43,10 @@ Cpanel   panel   0 2.5p
 * -----------------------------------------------------------------------------
 * Run and figures
 * -----------------------------------------------------------------------------
-.save i(vvdd) v(xdut.clk_hv) v(xdut.rng_hv) v(xdut.p1) v(xdut.p1b) v(xdut.p1d)
-+     v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.strobe) v(xdut.rnga)
-+     v(xdut.rngab) v(xdut.dec)
+.save i(vvdd) v(xdut.xcore.clk_hv) v(xdut.xcore.rng_hv) v(xdut.xcore.p1)
++     v(xdut.xcore.p1b) v(xdut.xcore.p1d) v(xdut.xcore.p1db) v(xdut.xcore.p2)
++     v(xdut.xcore.p2b) v(xdut.xcore.strobe) v(xdut.xcore.rnga)
++     v(xdut.xcore.rngab) v(xdut.xcore.dec)
 .tran 100n {stop}
 
 .control
@@ -75,9 +76,9 @@ let last = length(time) - 1
 let undefined_nets = 0
 foreach net clk_hv rng_hv p1 p1b p1d p1db p2 p2b strobe rnga rngab dec
   let level = -1e6
-  let level = v(xdut.$net)[last]
+  let level = v(xdut.xcore.$net)[last]
   if level lt -1e5
-    echo "Error: no net xdut.$net"
+    echo "Error: no net xdut.xcore.$net"
     quit 1
   end
   if (level gt low) and (level lt high)

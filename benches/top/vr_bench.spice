@@ -7,6 +7,7 @@
 * mid precharge, so the decisions at T and 2T are touched and the one at 3T
 * is not.
 
+.include benches/top/view_cosim.spice
 .include benches/top/supplies.spice
 
 * -----------------------------------------------------------------------------
@@ -20,12 +21,10 @@
 Cdec vr 0 {vr_decoupling}
 
 * -----------------------------------------------------------------------------
-* Range, reset and panel
+* Range and panel
 * -----------------------------------------------------------------------------
 Vrange range_src 0 {range*vddd}
 Rrange range_src range_a 100
-Vrst   rst_src   0 pwl(0 0 {0.4*period} 0 {0.4*period+edge} {vddd})
-Rrst   rst_src   rst_n 100
 
 * finger on the panel until 2.25T, then discharged
 Rpanel  bondpad panel 1k
@@ -40,7 +39,7 @@ Vdrain  drain  0 pwl(0 0 {2.25*period} 0 {2.25*period+edge} 1)
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.save v(raw) v(vddd) v(xdut.top) v(vr) i(vvr)
+.save v(raw) v(vddd) v(xdut.xcore.top) v(vr) i(vvr)
 * The tran step also caps the time step. The edges are left to the
 * truncation-error control, and the quiet phases take 200 ns steps (design
 * notes 1.32).
@@ -58,7 +57,7 @@ altermod dperim rs = 0
 run
 let raw  = v(raw)
 let vddd = v(vddd)
-let top  = v(xdut.top)
+let top  = v(xdut.xcore.top)
 let vr   = v(vr)
 let ivr  = i(vvr)
 wrdata vr.dat raw vddd top vr ivr

@@ -1,11 +1,11 @@
 * =============================================================================
-* vddd_off_behavioural.spice : idle top cell of known levels, for tests
+* vddd_off_behavioural.spice : idle core of known levels, for tests
 * =============================================================================
 * Each probed net sits at its level_NAME times vdd, a global parameter of the
 * test deck. vdd draws start_current until 15 us, then idle_current. After
 * halt_time the run stops with 'timestep too small'.
 
-.subckt cotap vdd vddd vss vr vth pad clk range_a rst_n raw touch
+.subckt cotap_core vdd vddd vss vr vth pad clk range_a raw
 
 * probed nets
 Bclk_hv  clk_hv  vss v = level_clk_hv  * v(vdd)
@@ -31,10 +31,15 @@ Rvth     vth     vss 1g
 Rpad     pad     vss 1g
 Rclk     clk     vss 1g
 Rrange   range_a vss 1g
-Rrst     rst_n   vss 1g
 Rraw     raw     vss 1meg
-Rtouch   touch   vss 1meg
 
 * halt
 Bhalt    halt    vss v = (time > halt_time) ? ((v(halt) < 0.5) ? 1 : 0) : 0
+.ends cotap_core
+
+* top cell around the core, as in spice/cotap.spice
+.subckt cotap vdd vddd vss vr vth pad clk range_a rst_n raw touch
+Xcore  vdd vddd vss vr vth pad clk range_a raw cotap_core
+Rrst   rst_n vss 1g
+Rtouch touch vss 1meg
 .ends cotap

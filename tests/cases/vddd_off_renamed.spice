@@ -1,10 +1,10 @@
 * =============================================================================
-* vddd_off_renamed.spice : idle top cell without a dec net, for tests
+* vddd_off_renamed.spice : idle core without a dec net, for tests
 * =============================================================================
 * The comparator output is named decision here and sits at mid-rail, so the
 * bench cannot read dec. Every other probed net is defined.
 
-.subckt cotap vdd vddd vss vr vth pad clk range_a rst_n raw touch
+.subckt cotap_core vdd vddd vss vr vth pad clk range_a raw
 
 * probed nets
 Bclk_hv   clk_hv   vss v = 0
@@ -29,7 +29,12 @@ Rvth      vth      vss 1g
 Rpad      pad      vss 1g
 Rclk      clk      vss 1g
 Rrange    range_a  vss 1g
-Rrst      rst_n    vss 1g
 Rraw      raw      vss 1meg
-Rtouch    touch    vss 1meg
+.ends cotap_core
+
+* top cell around the core, as in spice/cotap.spice
+.subckt cotap vdd vddd vss vr vth pad clk range_a rst_n raw touch
+Xcore  vdd vddd vss vr vth pad clk range_a raw cotap_core
+Rrst   rst_n vss 1g
+Rtouch touch vss 1meg
 .ends cotap

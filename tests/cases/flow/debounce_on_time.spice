@@ -1,5 +1,5 @@
 * ============================================================================
-* debounce_on_time.spice : stand-in debounce, touch rises at 5.5T
+* debounce_on_time.spice : stand-in debounce, touch rises at 7.5T and falls at 11.5T
 * ============================================================================
 
 .subckt cotap_debounce clk rst_n range_a raw touch vddd vss
@@ -7,7 +7,7 @@ Rclk   clk     vss 1meg
 Rrst   rst_n   vss 1meg
 Rrange range_a vss 1meg
 Rraw   raw     vss 1meg
-Vtouch touch   vss pwl(0 0 {5.5*tclk+3n} 0 {5.5*tclk+8n} {vddd})
+Vtouch touch   vss pwl(0 0 {7.5*period+3n} 0 {7.5*period+8n} {vddd} {11.5*period+3n} {vddd} {11.5*period+8n} 0)
 .ends cotap_debounce
 
 .subckt sg13g2_inv_1 Y A VDD VSS
