@@ -90,7 +90,7 @@ crossings: layout $(PADCELL) $(COSIM)
 	    bench=$${run%%@*}; corners=$${run#*@}; out=build/crossings/$${bench}_$${corners%%,*}; \
 	    signoff sim -j $(CROSSING_JOBS) benches/blocks/crossings.toml $$bench --corner $$corners \
 	        --out $$out > $$out.log 2>&1 || { echo "$$bench at $$corners failed"; exit 1; }; \
-	    grep -h "^$$bench [a-z_]*:" $$out.log; \
+	    grep -h "^$$bench [a-z_]*[ :]" $$out.log; \
 	done
 
 # debounce through the stock flow and its routed subcircuit; the sign-off

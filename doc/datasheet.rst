@@ -403,7 +403,9 @@ interpolated between the two sweep points around it, where the decision
 flips as well. Vx equals VTH at Cp = 1.4 C + 0.4 P, where P is the
 compensated pad capacitance of section 3.3, so the design value is 14.27 pF
 in range A and 3.77 pF in range B. The table below gives the threshold from
-`make sweep` on the netlist of commit 750b7c4 (extracted blocks).
+`make sweep` on the netlist of commit 750b7c4 (extracted blocks, routed
+debounce), which the sweep of commit 5657b8a (extracted blocks, debounce
+RTL) gave again to the digits below.
 
 .. list-table::
    :header-rows: 1

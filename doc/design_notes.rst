@@ -469,10 +469,12 @@ clk edge clocked the count twice. Each bridge has one threshold at half
 vddd. A reset held low from the operating point reaches Icarus as no edge,
 so the registers stayed unknown. rst_n in every whole-circuit bench starts
 high and pulses low from 20 ns to 0.4T, the routed benches included. With
-no image at the path of sim_args, ngspice prints that it cannot open the
-file and runs on with touch held low, and exits with 0. signoff then fails
-the run, the model bench checks the image before it runs, and
-tests/cosim.test holds a missing image as a failure. ngspice lowers the
+no image at the path of sim_args, ngspice printed that it could not open
+the file and ran on with touch held low, exiting with 0, and in another run
+of the same deck it hung with no CPU time. signoff fails a bench whose
+image is missing before it runs it, the model bench checks the image before
+its runs, and tests/cosim.test fails a missing image without starting
+ngspice. ngspice lowers the
 case of that path, so both signoff and the model bench link the image into
 the run folder under a lower-case name.
 
@@ -640,84 +642,145 @@ row. The table below gives the results of `make crossings` for these three.
 
 No case failed or stopped, so none is kept as a row of signoff/cotap.toml.
 
+With the mixed-level benches (commit 5657b8a), debounce_block and top_range
+were run again at all nine crossings through the loop of `make crossings`.
+debounce_block, the routed debounce alone, passed every check of set,
+restart and clear with 5 ns and 50 ns clock edges at each of them
+(set_checks 2, clear_checks 2, restart_checks 3). top_range, now with the
+debounce's RTL, gave 11 right decisions and 4 flag checks at each of them.
+The other benches were not run again.
+
 4 Run times
 ===========
 
 The whole-circuit benches run on the extracted pump, bank, comparator, clock
-generator and level shifters, with the routed debounce as kit standard
-cells, at reltol 1e-5 and trtol 1 with a 200 ns tran step (1.20, 1.25, 1.27,
-1.32). The table below gives the time of each run of `signoff run
-signoff/cotap.toml` in the CI run of commit 750b7c4, from the time stamps of
-its deck and its log, with up to eight runs at once on the 8 cores, each on
-one ngspice thread. Other runs of the project (`make sim`, `make offset`,
-`make flow` on another clone) shared the machine during that CI run, so the
-times are longer than the machine gives alone. The sign-off run holds
-power_a at tt and power_b at fast_hot only.
+generator and level shifters, at reltol 1e-5 and trtol 1 with a 200 ns tran
+step (1.20, 1.27, 1.32), with the debounce in the view that section 2 of
+the README gives for each bench (1.33). The table below gives the CPU time
+(user and system) of `signoff sim signoff/cotap.toml BENCH --corner tt`
+under /usr/bin/time, on clean clones of commit da83d14 and of the
+mixed-level benches (commit 5657b8a), on one 8-core machine with up to
+eight such runs at once, each on one ngspice thread. The budget is that of
+the plan for one corner. debounce_block of da83d14 ran from `make flow`
+alone (7 periods, 5 ns edges, tt); it now runs 12 periods with both clock
+edges at every corner. The offset bench's figure is for its 30 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - slow_cold
-     - fast_hot
+     - Debounce
+     - da83d14
+     - Now
      - Budget
    * - top_a
-     - 920 s
-     - 960 s
-     - 918 s
-     - 300 s
-   * - top_b
-     - 923 s
-     - 939 s
-     - 864 s
-     - 300 s
-   * - top_range
-     - 840 s
-     - 847 s
-     - 835 s
-     - 300 s
-   * - top_duty
-     - 435 s
-     - 466 s
-     - 428 s
-     -
-   * - top_vr
-     - 215 s
-     - 244 s
-     - 216 s
-     -
-   * - power_a
-     - 331 s
-     -
-     -
-     - 120 s
-   * - power_b
-     -
-     -
-     - 295 s
-     - 120 s
-   * - model
-     - 413 s
-     - 408 s
-     - 392 s
+     - RTL in Icarus
+     - 360 s
+     - 164 s
      - 180 s
-   * - offset, per sample
-     - 34 s
+   * - top_b
+     - RTL in Icarus
+     - 361 s
+     - 158 s
+     - 180 s
+   * - top_range
+     - RTL in Icarus
+     - 353 s
+     - 151 s
+     - 180 s
+   * - top_vr
+     - RTL in Icarus
+     - 103 s
+     - 45 s
      -
+   * - model
+     - RTL in Icarus
+     - 155 s
+     - 91 s
+     - 120 s
+   * - top_duty
+     - routed
+     - 176 s
+     - 170 s
+     - 240 s
+   * - power_a
+     - routed
+     - 130 s
+     - 119 s
+     - 150 s
+   * - power_b
+     - routed
+     - 121 s
+     - 125 s
+     - 150 s
+   * - vddd_off
+     - routed
+     - 28 s
+     - 29 s
      -
-     - 30 s
+   * - debounce_block, both clock edges
+     - routed, alone
+     - 31 s (5 ns edges)
+     - 79 s
+     - 60 s
+   * - clockgen
+     -
+     - 29 s
+     - 29 s
+     -
+   * - offset, 30 samples
+     -
+     - 497 s
+     - 328 s
+     - 450 s
+   * - logic
+     -
+     - 0.9 s
+     - 0.9 s
+     - 300 s with the flow
+   * - rules
+     -
+     - 1.9 s
+     - 1.9 s
+     -
 
-Every whole-circuit bench is about three times over the budget of the plan.
-The routed debounce tripled the cost of a time point (1.25), trtol=1 adds
-about 1.4 times (1.27), and the same runs took about 1.9 times as long per
-period on this machine as the landed sign-off run had measured (1.32). That
-CI run took 46.6 minutes on the 8 cores from the start of .ci/run to its
-last line. The CI run of commit c8fd499, alone on the machine, took
-42.0 minutes and 232 CPU minutes (the shell's time of .ci/run), with top_a
-at 706 to 873 s. Both stand above the 30 minutes that CI aims at and the
-200 CPU minutes that would let it finish on 2 cores within its 120 minutes.
-This is open.
+top_a gives the same figures on both views at tt: ten right decisions,
+0.47636 V of separation, +0.2831% untouched error, 0.67787 V lowest top
+and the flag at 5.5T and 11.5T. The model bench gives the same parameters
+and the same largest error (0.1527%). debounce_block is over its budget,
+since each of its two runs costs 40 s; it is kept at 12 periods so that
+set, restart and clear each have their own samples.
+
+The whole .ci/run was timed with /usr/bin/time -v on a clean clone beside
+a read-only copy of shared/ with an empty HOME, alone on the same 8-core
+machine, first for commit da83d14 and then for commit 5657b8a. The table
+below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CPU time (user and system)
+     - Elapsed
+     - Result
+   * - da83d14
+     - 6672 s (111.2 minutes)
+     - 21.5 minutes
+     - 359 passed, 0 failed
+   * - 5657b8a
+     - 3909 s (65.2 minutes)
+     - 28.3 minutes, of which about 15.5 minutes were one test run that
+       hung with no CPU time (1.34)
+     - 381 passed, 0 failed
+   * - FINAL_COMMIT
+     - CPU_NEW
+     - WALL_NEW
+     - RESULT_NEW
+
+The ratio is 0.586 for commit 5657b8a and RATIO for FINAL_COMMIT, against
+the budget of 0.65. At the CPU time of the slower machine that ran commit
+c8fd499 (232 CPU minutes, about 2.1 times this one), the same ratio gives
+about SLOW_NEW CPU minutes, which 2 cores finish within CI's 120 minutes.
 
 5 Electrode sweep
 =================
@@ -727,7 +790,9 @@ This is open.
 takes 3.3 periods, and Vx and raw are read at the decision of 3T. On a
 clean clone of commit 750b7c4, with trtol=1, the pad cell's wiring and the
 drawn clock generator and level shifters, all 48 runs finished (1673 s on
-the 8 cores). The touch threshold below is the electrode capacitance at
+the 8 cores). With the debounce's RTL (commit 5657b8a) all 48 runs
+finished in 264 s on the same 8 cores (1932 CPU s) and gave the same
+thresholds to the digits below. The touch threshold below is the electrode capacitance at
 which Vx crosses VTH, interpolated between the two points around it, where
 the decision must flip as well. With the pad capacitance P compensated on
 top, Vx equals VTH at Cp = 1.4 C + 0.4 P, which is 14.27 pF and 3.77 pF.

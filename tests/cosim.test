@@ -35,15 +35,17 @@ proc compile {patch} {
 # Runs the RTL view of the debounce alone, around stand-ins of the kit's
 # buffers, with the image given as the project's build/cosim/cotap_debounce.
 # The result is whether the run failed and touch 100 ns before and after the
-# fourth falling clk edge after raw turns touched, as 0, 1 or x.
+# fourth falling clk edge after raw turns touched, as 0, 1 or x. ngspice can
+# hang when Icarus finds no image, so a missing image fails before the run.
 proc run_view {image raw_start} {
     global view cases run_count
+    if {![file isfile $image]} {
+        return [list 1 {}]
+    }
     set folder [makeDirectory view_[incr run_count]]
     try {
         file mkdir [file join $folder build cosim]
-        if {$image ne ""} {
-            file link -symbolic [file join $folder build cosim cotap_debounce] $image
-        }
+        file link -symbolic [file join $folder build cosim cotap_debounce] $image
 
         # The view's core is not instantiated here, so its include is left out.
         # ngspice lowers the case of the image's path, so it is given from the
@@ -74,7 +76,7 @@ proc run_view {image raw_start} {
         removeDirectory [file tail $folder]
     }
 
-    # ngspice goes on without the image and says so only in a message.
+    # Without its image ngspice may also go on and say so only in a message.
     set failed [expr {$status != 0 || [regexp -line -nocase {^\s*error\M} $output]
         || [regexp {Unable to open|mismatched XSPICE/co-simulator} $output]}]
     set levels {}
@@ -111,8 +113,8 @@ test cosim-late {a flag one decision late is caught} -body {
 } -result {0 {0 0}}
 
 test cosim-missing {a missing image fails the run} -body {
-    lindex [run_view "" 1] 0
-} -result 1
+    run_view [file join $scratch no_image] 1
+} -result {1 {}}
 
 cleanupTests
 file delete -force $scratch

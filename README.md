@@ -27,48 +27,51 @@ The pump switches, the capacitor bank, the comparator, the clock generator and b
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/cotap.toml` in the continuous integration run (.ci/run) of commit 750b7c4 on a clean clone, which ended in SIGNOFF PASS for every configuration with 359 passed and 0 failed. It simulates the extracted pump, bank, comparator, clock generator and level shifters with the routed debounce as kit standard cells, the kit's pad cell with its extracted wiring and the estimated routing between blocks, at reltol 1e-5 and trtol 1. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do, and takes its 30 offset samples at tt. The power at the other corners comes from `signoff sim signoff/cotap.toml power_a power_b --corner CORNER`, and the offset at slow_cold and fast_hot from `make offset`, on the same netlist. The table below lists the specification's figures.
+The figures below come from `signoff run signoff/cotap.toml` in the continuous integration run (.ci/run) of commit 5657b8a on a clean clone, which ended in SIGNOFF PASS for every configuration with 381 passed and 0 failed. It simulates the extracted pump, bank, comparator, clock generator and level shifters, the kit's pad cell with its extracted wiring and the estimated routing between blocks, at reltol 1e-5 and trtol 1, with the debounce in the view of each bench (section 2): its RTL in Icarus in top_a, top_b, top_range, top_vr and the model's whole-circuit runs, and the routed netlist as kit standard cells in top_duty, the power benches, vddd_off and debounce_block. Every figure of that run equals the one of the CI run of commit 750b7c4, in which every whole-circuit bench ran the routed debounce, to the digits given here. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do, and takes its 30 offset samples at tt. The power at the other corners comes from `signoff sim signoff/cotap.toml power_a power_b --corner CORNER`, and the offset at slow_cold and fast_hot from `make offset`, both on the netlist of commit 750b7c4, and were not run again. The table below lists the specification's figures.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run, source |
 |---|---|---|---|---|---|
-| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, extracted blocks |
-| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, extracted blocks |
-| Vx separation, range A | >= 0.40 V | 0.476 V | 0.482 V | 0.468 V | top_a, extracted blocks |
-| Vx separation, range B | >= 0.40 V | 0.418 V | 0.422 V | 0.411 V | top_b, extracted blocks |
-| untouched Vx error, range A | +-8 % | +0.28 % | +4.94 % | -4.82 % | top_a, extracted blocks |
-| untouched Vx error, range B | +-8 % | -0.06 % | +4.56 % | -5.03 % | top_b, extracted blocks |
-| lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted blocks |
-| lowest voltage of top, range B | >= -0.3 V | 0.721 V | 0.760 V | 0.687 V | top_b, extracted blocks |
+| raw decisions right, range A | 10 of 10 | 10 | 10 | 10 | top_a, extracted blocks, debounce RTL |
+| raw decisions right, range B | 10 of 10 | 10 | 10 | 10 | top_b, extracted blocks, debounce RTL |
+| Vx separation, range A | >= 0.40 V | 0.476 V | 0.482 V | 0.468 V | top_a, extracted blocks, debounce RTL |
+| Vx separation, range B | >= 0.40 V | 0.418 V | 0.422 V | 0.411 V | top_b, extracted blocks, debounce RTL |
+| untouched Vx error, range A | +-8 % | +0.28 % | +4.94 % | -4.82 % | top_a, extracted blocks, debounce RTL |
+| untouched Vx error, range B | +-8 % | -0.06 % | +4.56 % | -5.03 % | top_b, extracted blocks, debounce RTL |
+| lowest voltage of top, range A | >= -0.3 V | 0.678 V | 0.720 V | 0.641 V | top_a, extracted blocks, debounce RTL |
+| lowest voltage of top, range B | >= -0.3 V | 0.721 V | 0.760 V | 0.687 V | top_b, extracted blocks, debounce RTL |
 | comparator offset, mean -+ 3 sigma of 30 samples | +-30 mV | -7.62 mV, +7.96 mV | -7.25 mV, +6.83 mV | -7.91 mV, +9.54 mV | offset, extracted comparator |
-| total power, range A, touched | <= 4.5 uW at tt | 2.69 uW | 2.65 uW | 3.14 uW | power_a, extracted blocks |
-| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 1.20 uW | 1.08 uW | 1.75 uW | power_b, extracted blocks |
-| model Vx against the transistors, largest error | <= 3 % | 0.15 % | 0.17 % | 0.14 % | model, model against the extracted blocks |
+| total power, range A, touched | <= 4.5 uW at tt | 2.69 uW | 2.65 uW | 3.14 uW | power_a, extracted blocks, routed debounce |
+| total power, range B, touched | <= 2.5 uW at fast_hot (stretch) | 1.20 uW | 1.08 uW | 1.75 uW | power_b, extracted blocks, routed debounce |
+| model Vx against the transistors, largest error | <= 3 % | 0.15 % | 0.17 % | 0.14 % | model, model against the extracted blocks with the debounce RTL |
 | failed checks of the debounce bench around the model | 0 | 0 of 362 | | | logic, model and RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic, model and RTL in Icarus |
 | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 94.50 ns | | | flow, routed debounce |
 | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.173 ns | | | flow, routed debounce |
 | detailed routing violations | 0 | 0 | | | flow, routed debounce |
 
-signoff prints the transistor rows as met on the schematic, because the debounce and the pad cell have no drawn layout of their own and the top cell is not drawn. Every block of the IP but the debounce is extracted in every run. The separation of range B meets its limit of 0.40 V but not the stretch of 0.45 V. With the pad cell's capacitance P compensated on top, the separation is VR C / (3C + 2P), about 0.42 V in range B with P near 0.67 pF, so the stretch is out of reach there with the kit's analog pad cell, while range A keeps 0.47 V and more. The clock generator draws about 0.2 uW more than its schematic did, from the drawn wiring, which is most of the rise of the power figures. At fast_hot the vddd share of the power is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
+signoff prints the transistor rows as met on the schematic, because the debounce and the pad cell have no drawn layout of their own and the top cell is not drawn. The model's agreement at tt is also held by a project row, model_vx_agreement_typical, at which the planted pad-wire fault aims. Every block of the IP but the debounce is extracted in every run. The separation of range B meets its limit of 0.40 V but not the stretch of 0.45 V. With the pad cell's capacitance P compensated on top, the separation is VR C / (3C + 2P), about 0.42 V in range B with P near 0.67 pF, so the stretch is out of reach there with the kit's analog pad cell, while range A keeps 0.47 V and more. The clock generator draws about 0.2 uW more than its schematic did, from the drawn wiring, which is most of the rise of the power figures. At fast_hot the vddd share of the power is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
 
-The project's own rows hold the repairs of the reviews, the debounced flag, the VR interface and the drawn blocks at every corner. The table below gives their figures from the same sign-off run, apart from the block rows, which come from `signoff run` of each block's configuration in the same CI run.
+The project's own rows hold the repairs of the reviews, the debounced flag, the VR interface and the drawn blocks at every corner. The rows on the flag of top_a, top_b and top_range judge the function of the debounce's RTL on the decisions of the transistors, and those of top_duty and debounce_block judge the routed debounce on transistors. The table below gives their figures from the same sign-off run, apart from the block rows, which come from `signoff run` of each block's configuration in the same CI run.
 
 | Figure | Row | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| vdd current with vddd at 0 V | <= 1 uA | 0.10 nA | 0.03 nA | 5.6 nA | vddd_off, extracted blocks |
-| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off, extracted blocks |
+| vdd current with vddd at 0 V | <= 1 uA | 0.10 nA | 0.03 nA | 5.6 nA | vddd_off, extracted blocks, routed debounce |
+| vdd-side nets left between 10% and 90% of vdd | 0 | 0 | 0 | 0 | vddd_off, extracted blocks, routed debounce |
 | strobe pulse from the rising clk edge | >= 30 ns | 104 ns | 121 ns | 88 ns | clockgen, extracted clock generator and level-up |
 | strobe fall before p2 opens | >= 20 ns | 92 ns | 74 ns | 103 ns | clockgen, extracted clock generator and level-up |
-| debounced flag before and after its samples at 5.5T and 11.5T, range A | 4 of 4 | 4 | 4 | 4 | top_a, extracted blocks, routed debounce |
-| the same, range B | 4 of 4 | 4 | 4 | 4 | top_b, extracted blocks, routed debounce |
-| decisions right with range changes in mid precharge and mid share | 11 of 11 | 11 | 11 | 11 | top_range, extracted blocks, routed debounce |
-| debounced flag before and after its samples at 6.5T and 11.5T, with the range changes | 4 of 4 | 4 | 4 | 4 | top_range, extracted blocks, routed debounce |
+| debounced flag before and after its samples at 5.5T and 11.5T, range A | 4 of 4 | 4 | 4 | 4 | top_a, extracted blocks, debounce RTL on the transistors' decisions |
+| the same, range B | 4 of 4 | 4 | 4 | 4 | top_b, extracted blocks, debounce RTL on the transistors' decisions |
+| decisions right with range changes in mid precharge and mid share | 11 of 11 | 11 | 11 | 11 | top_range, extracted blocks, debounce RTL |
+| debounced flag before and after its samples at 6.5T and 11.5T, with the range changes | 4 of 4 | 4 | 4 | 4 | top_range, extracted blocks, debounce RTL |
 | decisions right with a 40% clock and 50 ns clock edges, range B | 5 of 5 | 5 | 5 | 5 | top_duty, extracted blocks, routed debounce |
 | debounced flag before and after its sample at 5.4T, same clock | 2 of 2 | 2 | 2 | 2 | top_duty, extracted blocks, routed debounce |
-| decisions right, VR through 10 kOhm with 2.2 pF at the pin, range A | 3 of 3 | 3 | 3 | 3 | top_vr, extracted blocks |
-| lowest voltage of vr, same VR source | >= -0.3 V | 0.038 V | 0.024 V | 0.057 V | top_vr, extracted blocks |
-| lowest voltage of top, same VR source | >= -0.3 V | 0.187 V | 0.189 V | 0.177 V | top_vr, extracted blocks |
-| Vx separation and untouched error, same VR source | >= 0.40 V, +-8 % | 0.476 V, +0.28 % | 0.482 V, +4.94 % | 0.468 V, -4.82 % | top_vr, extracted blocks |
+| flag before and after the fourth touched sample after a range change, the count restarted, 5 ns and 50 ns clock edges | 2 of 2 | 2, 2 | 2, 2 | 2, 2 | debounce_block, routed debounce alone |
+| flag before and after the fourth untouched sample, same edges | 2 of 2 | 2, 2 | 2, 2 | 2, 2 | debounce_block, routed debounce alone |
+| flag still low at the three samples after the restart, same edges | 3 of 3 | 3, 3 | 3, 3 | 3, 3 | debounce_block, routed debounce alone |
+| decisions right, VR through 10 kOhm with 2.2 pF at the pin, range A | 3 of 3 | 3 | 3 | 3 | top_vr, extracted blocks, debounce RTL |
+| lowest voltage of vr, same VR source | >= -0.3 V | 0.038 V | 0.024 V | 0.057 V | top_vr, extracted blocks, debounce RTL |
+| lowest voltage of top, same VR source | >= -0.3 V | 0.187 V | 0.189 V | 0.177 V | top_vr, extracted blocks, debounce RTL |
+| Vx separation and untouched error, same VR source | >= 0.40 V, +-8 % | 0.476 V, +0.28 % | 0.482 V, +4.94 % | 0.468 V, -4.82 % | top_vr, extracted blocks, debounce RTL |
 | LU.b and wide-line spacing violations, six drawn blocks | 0 | 0 | | | rules, drawn GDS |
 | charge left on the shared node, range B | +-35 fC | 0.58 fC | 0.52 fC | 0.71 fC | pump_charge of cotap_pump.toml, extracted pump |
 | bank capacitance, range A and B | 9.38 to 11.94 pF, 2.79 to 3.55 pF | 10.77, 3.20 pF | 11.83, 3.52 pF | 9.71, 2.89 pF | capbank_block of cotap_capbank.toml, extracted bank |
@@ -77,7 +80,7 @@ The project's own rows hold the repairs of the reviews, the debounced flag, the 
 | level-up delay, worst edge, at the corner and at vdd 3.6 V with vddd 1.08 V | <= 50 ns | 3.70, 4.07 ns | 4.73, 4.37 ns | 3.16, 3.80 ns | levelup_delay of cotap_levelup.toml, extracted level-up |
 | level-down delay, worst edge | <= 20 ns | 2.36 ns | 2.77 ns | 2.06 ns | leveldown_delay of cotap_leveldown.toml, extracted level-down |
 
-`make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner. The touch threshold falls at 14.43 pF (range A) and 3.79 pF (range B) at tt, between 12.96 and 16.00 pF and between 3.37 and 4.27 pF over the corners, against design values of 14.27 pF and 3.77 pF (design notes, section 5).
+`make sweep` runs the whole circuit at eight electrode values from 0.5 C to 3 C in each range at every corner, with the debounce's RTL. On commit 5657b8a (extracted blocks) the touch threshold falls at 14.43 pF (range A) and 3.79 pF (range B) at tt, between 12.96 and 16.00 pF and between 3.37 and 4.27 pF over the corners, against design values of 14.27 pF and 3.77 pF (design notes, section 5). These are the thresholds that the sweep of commit 750b7c4 gave with the routed debounce.
 
 The datasheet (doc/datasheet.rst) describes the IP for integration, with its curves drawn by `make datasheet`, the model's parameters at every corner and an estimate of the noise of a decision.
 
@@ -112,7 +115,7 @@ The table below lists the commands, with the time that each took once on a clean
 | `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell | built by make sim before it (55 s alone) |
 | `make cosim` | compiles the debounce's RTL with its d_cosim wrapper (benches/top/debounce_cosim.v) into build/cosim/cotap_debounce, the image that the RTL view runs | under 1 s |
 | `make pictures` | renders each drawn block into build/doc/ with KLayout | 4 s |
-| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold | 1673 s, all 48 runs finished |
+| `make sweep` | runs the electrode sweep of each range at every corner and prints the touch threshold | 1673 s, all 48 runs finished; 264 s (1932 CPU s) with the debounce's RTL on commit 5657b8a, in a tree that had built the layouts |
 | `make flow` | runs the debounce through the stock OpenROAD flow into build/flow/, prints its slacks and route violations and writes its routed subcircuit, which debounce_block of signoff/cotap.toml simulates at every corner | 189 s, with the simulation at tt that it then made |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
 | `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | 3142 s, 30 samples at each corner one at a time |
