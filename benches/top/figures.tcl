@@ -297,27 +297,6 @@ proc figures::vr {table capacitance panel} {
     return $result
 }
 
-# touch is read a quarter period before and after each sample of the flag,
-# between the samples around it.
-proc figures::touch {table flag} {
-    variable period
-
-    set result {}
-    set right 0
-    foreach {sample after} $flag {
-        foreach {offset expected} [list -0.25 [expr {1 - $after}] 0.25 $after] {
-            set t [expr {($sample + $offset) * $period}]
-            set touch [level [value_at $table touch $t] [value_at $table vddd $t]]
-            lappend result [format touch_%04d [expr {round(100 * ($sample + $offset))}]] $touch
-            if {$touch eq $expected} {
-                incr right
-            }
-        }
-    }
-    lappend result touch_right $right
-    return $result
-}
-
 # touch is read at each time given, in periods, against the level given.
 proc figures::held {table checks} {
     variable period
@@ -334,6 +313,17 @@ proc figures::held {table checks} {
     }
     lappend result held_right $right
     return $result
+}
+
+# touch is read a quarter period before and after each sample of the flag,
+# between the samples around it.
+proc figures::touch {table flag} {
+    set checks {}
+    foreach {sample after} $flag {
+        lappend checks [expr {$sample - 0.25}] [expr {1 - $after}] \
+            [expr {$sample + 0.25}] $after
+    }
+    return [lreplace [held $table $checks] end-1 end-1 touch_right]
 }
 
 # set, clear and restart of the debounce alone
