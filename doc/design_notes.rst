@@ -658,12 +658,13 @@ generator and level shifters, at reltol 1e-5 and trtol 1 with a 200 ns tran
 step (1.20, 1.27, 1.32), with the debounce in the view that section 2 of
 the README gives for each bench (1.33). The table below gives the CPU time
 (user and system) of `signoff sim signoff/cotap.toml BENCH --corner tt`
-under /usr/bin/time, on clean clones of commit da83d14 and of the
-mixed-level benches (commit 5657b8a), on one 8-core machine with up to
-eight such runs at once, each on one ngspice thread. The budget is that of
-the plan for one corner. debounce_block of da83d14 ran from `make flow`
-alone (7 periods, 5 ns edges, tt); it now runs 12 periods with both clock
-edges at every corner. The offset bench's figure is for its 30 samples.
+under /usr/bin/time, in a clone of commit da83d14 after its CI run and in
+the working tree of the mixed-level benches with the decks and netlists of
+commit 5657b8a, on one 8-core machine with up to eight such runs at once,
+each on one ngspice thread. The budget is that of the plan for one corner.
+debounce_block of da83d14 ran from `make flow` alone (7 periods, 5 ns
+edges, tt, through benches/blocks/debounce.toml); it now runs 12 periods
+with both clock edges at every corner. The offset bench's figure is for its 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -753,8 +754,9 @@ set, restart and clear each have their own samples.
 
 The whole .ci/run was timed with /usr/bin/time -v on a clean clone beside
 a read-only copy of shared/ with an empty HOME, alone on the same 8-core
-machine, first for commit da83d14 and then for commit 5657b8a. The table
-below gives both.
+machine, first for commit da83d14 and then for the mixed-level benches
+(commits 5657b8a and 56c2fc9, which differ in the test of the RTL view and
+in documents). The table below gives the three runs.
 
 .. list-table::
    :header-rows: 1
@@ -772,15 +774,16 @@ below gives both.
      - 28.3 minutes, of which about 15.5 minutes were one test run that
        hung with no CPU time (1.34)
      - 381 passed, 0 failed
-   * - FINAL_COMMIT
-     - CPU_NEW
-     - WALL_NEW
-     - RESULT_NEW
+   * - 56c2fc9
+     - 3991 s (66.5 minutes)
+     - 13.5 minutes
+     - 381 passed, 0 failed
 
-The ratio is 0.586 for commit 5657b8a and RATIO for FINAL_COMMIT, against
+The ratio is 0.586 for commit 5657b8a and 0.598 for 56c2fc9, against
 the budget of 0.65. At the CPU time of the slower machine that ran commit
 c8fd499 (232 CPU minutes, about 2.1 times this one), the same ratio gives
-about SLOW_NEW CPU minutes, which 2 cores finish within CI's 120 minutes.
+about 139 CPU minutes, which 2 cores finish in about 70 minutes, within
+CI's 120 minutes.
 
 5 Electrode sweep
 =================

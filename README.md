@@ -27,7 +27,7 @@ The pump switches, the capacitor bank, the comparator, the clock generator and b
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/cotap.toml` in the continuous integration run (.ci/run) of commit 5657b8a on a clean clone, which ended in SIGNOFF PASS for every configuration with 381 passed and 0 failed. It simulates the extracted pump, bank, comparator, clock generator and level shifters, the kit's pad cell with its extracted wiring and the estimated routing between blocks, at reltol 1e-5 and trtol 1, with the debounce in the view of each bench (section 2): its RTL in Icarus in top_a, top_b, top_range, top_vr and the model's whole-circuit runs, and the routed netlist as kit standard cells in top_duty, the power benches, vddd_off and debounce_block. Every figure of that run equals the one of the CI run of commit 750b7c4, in which every whole-circuit bench ran the routed debounce, to the digits given here. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do, and takes its 30 offset samples at tt. The power at the other corners comes from `signoff sim signoff/cotap.toml power_a power_b --corner CORNER`, and the offset at slow_cold and fast_hot from `make offset`, both on the netlist of commit 750b7c4, and were not run again. The table below lists the specification's figures.
+The figures below come from `signoff run signoff/cotap.toml` in the continuous integration run (.ci/run) of commit 56c2fc9 on a clean clone, which ended in SIGNOFF PASS for every configuration with 381 passed and 0 failed. It simulates the extracted pump, bank, comparator, clock generator and level shifters, the kit's pad cell with its extracted wiring and the estimated routing between blocks, at reltol 1e-5 and trtol 1, with the debounce in the view of each bench (section 2): its RTL in Icarus in top_a, top_b, top_range, top_vr and the model's whole-circuit runs, and the routed netlist as kit standard cells in top_duty, the power benches, vddd_off and debounce_block. Every figure of that run equals the one of the CI run of commit 750b7c4, in which every whole-circuit bench ran the routed debounce, to the digits given here. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off run holds power_a at tt and power_b at fast_hot, as the specification's limits do, and takes its 30 offset samples at tt. The power at the other corners comes from `signoff sim signoff/cotap.toml power_a power_b --corner CORNER`, and the offset at slow_cold and fast_hot from `make offset`, both on the netlist of commit 750b7c4, and were not run again. The table below lists the specification's figures.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run, source |
 |---|---|---|---|---|---|
@@ -105,11 +105,11 @@ Both views of the whole circuit instantiate the analog core cotap_core, so a fau
 
 ## 3 Use
 
-The table below lists the commands, with the time that each took once on a clean clone of commit 750b7c4, run one after the other in the order sim, logic, layout, padcell, pictures, flow, offset and sweep while the CI run of the same commit shared the 8 cores.
+The table below lists the commands, with the time that each took once on a clean clone. A time without a commit was taken on commit 750b7c4, one command after the other in the order sim, logic, layout, padcell, pictures, flow, offset and sweep, while the CI run of the same commit shared the 8 cores. The commands that the mixed-level benches changed were timed again on the commit named beside them, with the machine to themselves.
 
 | Command | What it does | Time on a clean clone |
 |---|---|---|
-| `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply | 1300 s, with the layouts and the pad wiring first |
+| `make sim` | runs top_a and power_a at tt and prints the decisions, Vx and the power of every supply | 325 s on commit 950ee95, with the layouts, the pad wiring and the RTL image first (1300 s before) |
 | `make logic` | runs the Icarus benches of the debounce around the model and prints failures and unknown_outputs | 3 s |
 | `make layout` | runs the Magic script of each drawn block into build/layout/ | built by make sim before it |
 | `make padcell` | extracts the pad metal and wiring of the kit's analog pad cell from the kit's GDS with Magic and writes the subcircuit padcell_wiring that the benches hang beside the pad cell | built by make sim before it (55 s alone) |
@@ -120,7 +120,7 @@ The table below lists the commands, with the time that each took once on a clean
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
 | `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | 3142 s, 30 samples at each corner one at a time |
 | `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing | not run since the pad wiring and the drawn blocks came in, so its curves show the earlier netlist |
-| `make test` | builds the layouts, the pad wiring and the RTL image, runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 46.6 minutes (.ci/run, 359 passed, 0 failed); 42.0 minutes and 232 CPU minutes for commit c8fd499 alone on the machine |
+| `make test` | builds the layouts, the pad wiring and the RTL image, runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 13.5 minutes and 66.5 CPU minutes for commit 56c2fc9 alone on the machine (.ci/run, 381 passed, 0 failed), against 21.5 minutes and 111.2 CPU minutes for commit da83d14 on the same machine (design notes, section 4) |
 
 They need ngspice, Magic, tclsh, make, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
 
