@@ -298,4 +298,8 @@ test debounce-stuck {touch that never rises fails set and clear} -body {
     run_debounce debounce_stuck.spice
 } -result {0 {1 1 3}}
 
+test debounce-stopped {a run that stops before 12T fails and gives no figure} -body {
+    run_debounce debounce_halt.spice
+} -result {1 {}}
+
 cleanupTests
