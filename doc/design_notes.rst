@@ -478,6 +478,22 @@ ngspice. ngspice lowers the
 case of that path, so both signoff and the model bench link the image into
 the run folder under a lower-case name.
 
+1.35 Power figure moved between identical runs
+----------------------------------------------
+
+power_a at tt gave 2.68934 uW in the CI runs of commits da83d14, 5657b8a
+and 56c2fc9 and 2.68444 uW in that of commit eac3134, on the same decks and
+netlists. The two runs differ only in the order of the lines of the pad
+wiring subcircuit, which `make padcell` writes in the order of Magic's
+extraction, and that order differs from build to build. The vdd energy of
+the two runs differs by 0.5 pJ at the rising clk edge at T and nowhere
+else: the first strobe resolves latches that the operating point left
+undefined (1.9), and how they resolve follows the numerical path. That edge
+lies inside the window of the power figure (periods 2 to 4), so the figure
+carries about 0.2% of run-to-run spread, against the 4.5 uW limit. The
+window and the pad wiring's order were left as they are, and the spread is
+stated here.
+
 2 Accuracy budget
 =================
 
@@ -755,8 +771,9 @@ set, restart and clear each have their own samples.
 The whole .ci/run was timed with /usr/bin/time -v on a clean clone beside
 a read-only copy of shared/ with an empty HOME, alone on the same 8-core
 machine, first for commit da83d14 and then for the mixed-level benches
-(commits 5657b8a and 56c2fc9, which differ in the test of the RTL view and
-in documents). The table below gives the three runs.
+(commits 5657b8a, 56c2fc9 and eac3134, which differ in the tests of the
+RTL view and of the debounce bench and in documents). The table below gives
+the four runs.
 
 .. list-table::
    :header-rows: 1
@@ -778,9 +795,13 @@ in documents). The table below gives the three runs.
      - 3991 s (66.5 minutes)
      - 13.5 minutes
      - 381 passed, 0 failed
+   * - eac3134
+     - 3909 s (65.2 minutes)
+     - 13.1 minutes
+     - 382 passed, 0 failed
 
-The ratio is 0.586 for commit 5657b8a and 0.598 for 56c2fc9, against
-the budget of 0.65. At the CPU time of the slower machine that ran commit
+The ratio is 0.586 for commit 5657b8a, 0.598 for 56c2fc9 and 0.586 for
+eac3134, against the budget of 0.65. At the CPU time of the slower machine that ran commit
 c8fd499 (232 CPU minutes, about 2.1 times this one), the same ratio gives
 about 139 CPU minutes, which 2 cores finish in about 70 minutes, within
 CI's 120 minutes.

@@ -49,7 +49,7 @@ The figures below come from `signoff run signoff/cotap.toml` in the continuous i
 | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.173 ns | | | flow, routed debounce |
 | detailed routing violations | 0 | 0 | | | flow, routed debounce |
 
-signoff prints the transistor rows as met on the schematic, because the debounce and the pad cell have no drawn layout of their own and the top cell is not drawn. The model's agreement at tt is also held by a project row, model_vx_agreement_typical, at which the planted pad-wire fault aims. Every block of the IP but the debounce is extracted in every run. The separation of range B meets its limit of 0.40 V but not the stretch of 0.45 V. With the pad cell's capacitance P compensated on top, the separation is VR C / (3C + 2P), about 0.42 V in range B with P near 0.67 pF, so the stretch is out of reach there with the kit's analog pad cell, while range A keeps 0.47 V and more. The clock generator draws about 0.2 uW more than its schematic did, from the drawn wiring, which is most of the rise of the power figures. At fast_hot the vddd share of the power is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
+signoff prints the transistor rows as met on the schematic, because the debounce and the pad cell have no drawn layout of their own and the top cell is not drawn. The model's agreement at tt is also held by a project row, model_vx_agreement_typical, at which the planted pad-wire fault aims. The power of range A at tt reads 2.684 or 2.689 uW from one build to the next, since the first strobe resolves latches that the operating point left undefined inside the power window (design notes 1.35). Every block of the IP but the debounce is extracted in every run. The separation of range B meets its limit of 0.40 V but not the stretch of 0.45 V. With the pad cell's capacitance P compensated on top, the separation is VR C / (3C + 2P), about 0.42 V in range B with P near 0.67 pF, so the stretch is out of reach there with the kit's analog pad cell, while range A keeps 0.47 V and more. The clock generator draws about 0.2 uW more than its schematic did, from the drawn wiring, which is most of the rise of the power figures. At fast_hot the vddd share of the power is almost all leakage of the debounce's standard cells. The logic and flow rows are judged once, since the Icarus benches simulate no transistor and the flow times its own slow and fast library corners.
 
 The project's own rows hold the repairs of the reviews, the debounced flag, the VR interface and the drawn blocks at every corner. The rows on the flag of top_a, top_b and top_range judge the function of the debounce's RTL on the decisions of the transistors, and those of top_duty and debounce_block judge the routed debounce on transistors. The table below gives their figures from the same sign-off run, apart from the block rows, which come from `signoff run` of each block's configuration in the same CI run.
 
@@ -120,7 +120,7 @@ The table below lists the commands, with the time that each took once on a clean
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and with the two supplies apart, once and outside CI | not run whole; its three crossings with the supplies apart ran on their own (design notes, section 3) |
 | `make offset` | runs the comparator's offset bench with its 30 fixed-seed mismatch samples at every corner and prints the mean and sigma of each | 3142 s, 30 samples at each corner one at a time |
 | `make datasheet` | makes the runs behind the datasheet's curves into build/datasheet/ and draws the curves into doc/ with gnuplot, which it installs from Debian when missing | not run since the pad wiring and the drawn blocks came in, so its curves show the earlier netlist |
-| `make test` | builds the layouts, the pad wiring and the RTL image, runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 13.5 minutes and 66.5 CPU minutes for commit 56c2fc9 alone on the machine (.ci/run, 381 passed, 0 failed), against 21.5 minutes and 111.2 CPU minutes for commit da83d14 on the same machine (design notes, section 4) |
+| `make test` | builds the layouts, the pad wiring and the RTL image, runs the debounce's flow, runs the project's own tests, then `signoff run` on each configuration in signoff/, and ends with a line 'N passed, N failed' | 13.1 minutes and 65.2 CPU minutes for commit eac3134 alone on the machine (.ci/run, 382 passed, 0 failed), against 21.5 minutes and 111.2 CPU minutes for commit da83d14 on the same machine (design notes, section 4) |
 
 They need ngspice, Magic, tclsh, make, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, `signoff`, and a Python with KLayout's module in PYTHON_EXE for the rule script and the pictures. The continuous integration script .ci/run installs the Debian packages that are missing and calls `make test`.
 
