@@ -12,12 +12,16 @@ export SYNTH_HDL_FRONTEND = slang
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# A core below about 100 um stops the power grid (PDN-0185), so the core is
-# far larger than the few cells need.
-export DIE_AREA           = 0 0 150 150
-export CORE_AREA          = 20 20 130 130
+# The platform's grid, a TopMetal ring with stripes 75.6 um apart, stops with
+# PDN-0185 in a core below about 100 um. The block's own grid has no stripes,
+# only Metal1 rails and a Metal2 and Metal3 ring in the 4 um margin, so the
+# core need only hold the cells. Its edges sit on the site and row grid.
+export DIE_AREA           = 0 0 40 40
+export CORE_AREA          = 4.32 3.78 35.52 34.02
 export PLACE_DENSITY      = 0.65
 export MAKE_TRACKS        = $(DESIGN_DIR)/tracks.tcl
+export PDN_TCL            = $(DESIGN_DIR)/pdn.tcl
+export IO_CONSTRAINTS     = $(DESIGN_DIR)/pins.tcl
 
 # -----------------------------------------------------------------------------
 # Library corners
