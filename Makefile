@@ -22,7 +22,7 @@ logic:
 # drawn blocks, one Magic script each
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }

@@ -2,42 +2,8 @@
 # cotap_clockgen.tcl : layout of the clock generator in Magic
 # =============================================================================
 
-set root [pwd]
-file mkdir [file join $root build layout]
-
-box values 0 0 0 0
-load cotap_clockgen
-
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Square of a via layer with its two metals, centred on a point.
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc bbox {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc terminal {name pin} {
-    goto $name/$pin
-    lassign [box values] x y
-    return [list $x $y]
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+open_cell cotap_clockgen
 
 # -----------------------------------------------------------------------------
 # Floor plan
@@ -161,8 +127,7 @@ set supplies {vdd vss}
 # channels are known. The gate contact sits 0.08 um further from the
 # diffusion than the kit's default, because at 0.3 um width the corners of
 # the drain and source strips come within 0.16 um of it on Metal1 and Metal2
-# (M1.b, M2.b). The cells are renamed, because the generator's name
-# hash repeats for other sizes.
+# (M1.b, M2.b).
 array set row_x {An 0.0 Ap 0.0 Bn 0.0 Bp 0.0}
 set count 0
 foreach {band type name w l gate left right} $devices {
@@ -174,15 +139,8 @@ foreach {band type name w l gate left right} $devices {
     if {$right in $supplies} {
         lappend options viasrc 0
     }
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf 1 \
-        gate_to_polycont 0.3 {*}$options
-    cellname rename [instance list celldef $name] clockgen_$name
-    lassign [bbox $name] x1 y1 x2 y2
-    select cell $name
-    move to [um $row_x($row)] 0um
-    select clear
-    lassign [bbox $name] x1 y1 x2 y2
+    lassign [place $name sg13_hv_${type}mos ll $row_x($row) 0 w $w l $l nf 1 \
+        gate_to_polycont 0.3 {*}$options] x1 y1 x2 y2
     set size($name) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     set origin($name) $x1
     foreach pin {G D S} net [list $gate $left $right] {
@@ -209,17 +167,6 @@ proc stub_x {name pin dx} {
     return $x
 }
 
-proc add_point {channel net x} {
-    global extent
-    set key $channel,$net
-    if {[info exists extent($key)]} {
-        lassign $extent($key) low high
-        set extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set extent($key) [list $x $x]
-    }
-}
-
 foreach row $channels {
     foreach name $members($row) {
         foreach {pin net dx dy} $pins($name) {
@@ -239,10 +186,7 @@ foreach row $channels {
 # link may cross either.
 set pad_x [expr {$row_x(Ap) + 1.5}]
 add_point Ap slow $pad_x
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim holdcap w 8 l 8
-cellname rename [instance list celldef holdcap] clockgen_holdcap
-lassign [bbox holdcap] mx1 my1 mx2 my2
+lassign [place holdcap cap_cmim ll 0 0 w 8 l 8] mx1 my1 mx2 my2
 set mim_w [expr {$mx2 - $mx1}]
 set mim_x [expr {$pad_x + 2.5}]
 
@@ -256,7 +200,7 @@ set placed {}
 set zone_low  [expr {$pad_x - 1.6}]
 set zone_high [expr {$mim_x + $mim_w + 0.6}]
 
-proc clear_of {x first last} {
+proc link_clear {x first last} {
     global placed link zone_low zone_high
     foreach {other other_first other_last} $placed {
         if {abs($x - $other) < $link - 0.01 && $first <= $other_last && $last >= $other_first} {
@@ -287,7 +231,7 @@ foreach net [lsort [dict keys $in_channel]] {
     set start [expr {round(([lindex $xs 0] + [lindex $xs end]) / 0.1) * 0.05}]
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$start + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * $link}]
-        if {[clear_of $x $first $last]} {
+        if {[link_clear $x $first $last]} {
             break
         }
     }
@@ -356,7 +300,7 @@ set row_edge(Bn) [expr {$base(Bn) + $tracks(Bn) * $pitch + 0.5 + [tallest Bn]}]
 set rail_b_low  [expr {$row_edge(Bn) + 0.6}]
 set rail_b_high [expr {$rail_b_low + 0.6}]
 
-proc track_y {channel net} {
+proc net_y {channel net} {
     global base track pitch
     return [expr {$base($channel) + 0.15 + $pitch * $track($channel,$net)}]
 }
@@ -370,9 +314,7 @@ foreach row $channels {
     foreach name $members($row) {
         lassign $size($name) w h
         set y [expr {$facing($row) > 0 ? $row_edge($row) : $row_edge($row) - $h}]
-        select cell $name
-        move to [um $origin($name)] [um $y]
-        select clear
+        anchor $name ll $origin($name) $y
         set bottom($name) $y
     }
 }
@@ -396,7 +338,7 @@ foreach row $channels {
                 continue
             }
             set x [stub_x $name $pin $dx]
-            set y [track_y $row $net]
+            set y [net_y $row $net]
             if {$pin eq "G"} {
                 set end [expr {$y + $dir * 0.15}]
                 if {abs($end - $ty) < 0.75} {
@@ -424,7 +366,7 @@ foreach row $channels {
 foreach key [array names extent] {
     lassign [split $key ,] channel net
     lassign $extent($key) low high
-    set y [track_y $channel $net]
+    set y [net_y $channel $net]
     rect metal4 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
 }
 
@@ -433,7 +375,7 @@ foreach net [array names link_x] {
     set x $link_x($net)
     set ys {}
     foreach channel [dict keys [dict get $in_channel $net]] {
-        set y [track_y $channel $net]
+        set y [net_y $channel $net]
         lappend ys $y
         cut via4 $x $y
     }
@@ -452,21 +394,13 @@ foreach row $channels {
 set left  -2.0
 set right [expr {max($right, $mim_x + $mim_w) + 2.0}]
 
-proc ptap_rail {low high} {
-    global left right
-    rect hvpsd  $left $low $right $high
-    rect metal1 [expr {$left + 0.2}] [expr {$low + 0.1}] [expr {$right - 0.2}] [expr {$high - 0.1}]
-    rect hvpsc  [expr {$left + 0.25}] [expr {$low + 0.15}] [expr {$right - 0.25}] [expr {$high - 0.15}]
-}
-ptap_rail $rail_a_low $rail_a_high
-ptap_rail $rail_b_low $rail_b_high
+tie hvpsd hvpsc $left $rail_a_low $right $rail_a_high 0.2
+tie hvpsd hvpsc $left $rail_b_low $right $rail_b_high 0.2
 
 set well_low  [expr {$row_edge(Ap) - [tallest Ap]}]
 set well_high [expr {$row_edge(Bp) + [tallest Bp]}]
 rect nwell  [expr {$left - 0.8}] $well_low [expr {$right + 0.8}] $well_high
-rect hvnsd  $left $vdd_low $right $vdd_high
-rect metal1 [expr {$left + 0.2}] [expr {$vdd_low + 0.1}] [expr {$right - 0.2}] [expr {$vdd_high - 0.1}]
-rect hvnsc  [expr {$left + 0.25}] [expr {$vdd_low + 0.15}] [expr {$right - 0.25}] [expr {$vdd_high - 0.15}]
+tie hvnsd hvnsc $left $vdd_low $right $vdd_high 0.2
 
 # The two vss rails meet on Metal2 straps at both cell edges.
 foreach x [list [expr {$left + 0.6}] [expr {$right - 0.6}]] {
@@ -482,11 +416,9 @@ foreach x [list [expr {$left + 0.6}] [expr {$right - 0.6}]] {
 # -----------------------------------------------------------------------------
 # Top plate (TopMetal1) to the slow track through a via4, a Metal5 pad and a
 # TopVia1; bottom plate (Metal5) on a tab of its own down to the vss rail.
-set slow_y [track_y Ap slow]
+set slow_y [net_y Ap slow]
 set mim_y  [expr {$base(An)}]
-select cell holdcap
-move to [um $mim_x] [um $mim_y]
-select clear
+anchor holdcap ll $mim_x $mim_y
 if {$mim_y + $mim_w > $row_edge(Bp)} {
     error "the MIM reaches band B"
 }
@@ -494,8 +426,8 @@ set mim_cx [expr {$mim_x + $mim_w / 2}]
 set mim_cy [expr {$mim_y + $mim_w / 2}]
 
 cut via4 $pad_x $slow_y
-rect metal5 [expr {$pad_x - 1.0}] [expr {$slow_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$slow_y + 1.0}]
-rect via5   [expr {$pad_x - 0.5}] [expr {$slow_y - 0.5}] [expr {$pad_x + 0.5}] [expr {$slow_y + 0.5}]
+square metal5 $pad_x $slow_y 1.0
+cut via5 $pad_x $slow_y 0.5
 rect metal6 [expr {$pad_x - 1.0}] [expr {$slow_y - 1.0}] $mim_cx [expr {$slow_y + 1.0}]
 if {$slow_y - 1.0 < $mim_y + 1.0 || $slow_y + 1.0 > $mim_y + $mim_w - 1.0} {
     error "the slow pad misses the MIM's top plate"
@@ -503,13 +435,7 @@ if {$slow_y - 1.0 < $mim_y + 1.0 || $slow_y + 1.0 > $mim_y + $mim_w - 1.0} {
 
 set tab_x $mim_cx
 rect metal5 [expr {$tab_x - 0.5}] [expr {$rail_y(An) - 0.3}] [expr {$tab_x + 0.5}] [expr {$mim_y + 0.5}]
-foreach layer {metal4 metal3 metal2} {
-    rect $layer [expr {$tab_x - 0.2}] [expr {$rail_y(An) - 0.2}] \
-        [expr {$tab_x + 0.2}] [expr {$rail_y(An) + 0.2}]
-}
-foreach layer {via4 via3 via2 via1} {
-    cut $layer $tab_x $rail_y(An)
-}
+stack $tab_x $rail_y(An) {metal4 metal3 metal2 via4 via3 via2 via1}
 
 # -----------------------------------------------------------------------------
 # Ports
@@ -521,30 +447,22 @@ foreach port {clk rng p1 p1b p1d p1db p2 p2b strobe rnga rngab vdd vss} {
     incr index
     switch $port {
         vdd {
-            box [um [expr {$left + 0.3}]] [um [expr {$vdd_low + 0.15}]] \
-                [um [expr {$left + 0.7}]] [um [expr {$vdd_high - 0.15}]]
-            label $port c metal1
+            pin $port metal1 [expr {$left + 0.3}] [expr {$vdd_low + 0.15}] \
+                [expr {$left + 0.7}] [expr {$vdd_high - 0.15}] $index
         }
         vss {
-            box [um [expr {$left + 0.3}]] [um [expr {$rail_a_low + 0.15}]] \
-                [um [expr {$left + 0.7}]] [um [expr {$rail_a_high - 0.15}]]
-            label $port c metal1
+            pin $port metal1 [expr {$left + 0.3}] [expr {$rail_a_low + 0.15}] \
+                [expr {$left + 0.7}] [expr {$rail_a_high - 0.15}] $index
         }
         default {
             set channel [lindex [dict keys [dict get $in_channel $port]] 0]
             lassign $extent($channel,$port) low high
-            set y [track_y $channel $port]
-            box [um [expr {$low - 0.1}]] [um [expr {$y - 0.1}]] \
-                [um [expr {$low + 0.1}]] [um [expr {$y + 0.1}]]
-            label $port c metal4
+            set y [net_y $channel $port]
+            pin $port metal4 [expr {$low - 0.1}] [expr {$y - 0.1}] \
+                [expr {$low + 0.1}] [expr {$y + 0.1}] $index
         }
     }
-    port make $index
 }
 
-# -----------------------------------------------------------------------------
-# Output
-# -----------------------------------------------------------------------------
-select top cell
-gds write [file join $root build layout cotap_clockgen.gds]
+write_cell
 quit -noprompt

@@ -2,57 +2,8 @@
 # cotap_comparator.tcl : StrongARM comparator layout in Magic
 # =============================================================================
 
-set root [pwd]
-file mkdir [file join $root build layout]
-
-box values 0 0 0 0
-load cotap_comparator
-
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Square of a via layer with its two metals, centred on a point.
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc bbox {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return $values
-}
-
-# Places a generated device with one corner of its own bounding box on a
-# point: anchor ll puts the lower-left there, ul the upper-left.
-proc place {name generator anchor x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    lassign [bbox $name] x1 y1 x2 y2
-    select cell $name
-    if {$anchor eq "ul"} {
-        move to [um $x] [um [expr {$y - ($y2 - $y1)}]]
-    } else {
-        move to [um $x] [um $y]
-    }
-    select clear
-    return [bbox $name]
-}
-
-proc terminal {name pin} {
-    goto $name/$pin
-    lassign [box values] x y
-    return [list $x $y]
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+open_cell cotap_comparator
 
 # -----------------------------------------------------------------------------
 # Devices
@@ -114,6 +65,7 @@ set nmos_row {
 set pitch   0.7
 set gap_n   0.6
 
+set channels {nmos_gate nmos_drain pmos_drain pmos_gate}
 set channel(nmos_gate)  {vss strobe latp strobeb latn setb qb rstb q}
 set channel(nmos_drain) {vss dinp strobeb dinn latp setb latn rstb q setn qb rstn dec dummy inn}
 set channel(pmos_drain) {vdd dinp tail dinn latp setb latn rstb q qb dec dummy strobeb}
@@ -121,11 +73,6 @@ set channel(pmos_gate)  {vdd inp strobe inn strobeb latn setb latp qb rstb q}
 
 set tap_low   0.0
 set tap_high  0.6
-
-proc track_y {name index} {
-    global base pitch
-    return [expr {$base($name) + $pitch * $index}]
-}
 
 # pmos row first, high up, so the nmos row can follow its x positions; it
 # moves down once the nmos row height is known
@@ -146,16 +93,12 @@ set nmos_bottom [expr {[track_y nmos_gate [llength $channel(nmos_gate)]] + 0.4}]
 set x 0.0
 set nmos_top 0.0
 foreach {name w l gate drain source under} $nmos_row {
-    box values 0 0 0 0
     lassign [place n_$name sg13_hv_nmos ll $x $nmos_bottom \
         w $w l $l nf 1 topc 0 botc 1] x1 y1 x2 y2
     if {$under ne "-"} {
         set wanted [expr {$centre(p_$under) - ($x2 - $x1) / 2}]
         if {$wanted > $x} {
-            select cell n_$name
-            move to [um $wanted] [um $nmos_bottom]
-            select clear
-            lassign [bbox n_$name] x1 y1 x2 y2
+            lassign [anchor n_$name ll $wanted $nmos_bottom] x1 y1 x2 y2
         }
     }
     set pins(n_$name) [list G $gate D $drain S $source]
@@ -173,19 +116,11 @@ set base(nmos_drain) [expr {$nmos_top + 0.8}]
 set base(pmos_drain) [expr {[track_y nmos_drain [llength $channel(nmos_drain)]] + 0.2}]
 set pmos_bottom_limit [expr {[track_y pmos_drain [llength $channel(pmos_drain)]] + 0.4}]
 
-set tallest 0.0
+set names {}
 foreach {name w l gate drain source} $pmos_row {
-    set tallest [expr {max($tallest, [lindex [bbox p_$name] 3] - [lindex [bbox p_$name] 1])}]
+    lappend names p_$name
 }
-set pmos_top [expr {$pmos_bottom_limit + $tallest}]
-set pmos_bottom $pmos_top
-foreach {name w l gate drain source} $pmos_row {
-    lassign [bbox p_$name] x1 y1 x2 y2
-    select cell p_$name
-    move to [um $x1] [um [expr {$pmos_top - ($y2 - $y1)}]]
-    select clear
-    set pmos_bottom [expr {min($pmos_bottom, $pmos_top - ($y2 - $y1))}]
-}
+lassign [top_align $names $pmos_bottom_limit] pmos_top pmos_bottom
 
 set base(pmos_gate) [expr {$pmos_top + 0.8}]
 set ntap_low  [expr {[track_y pmos_gate [llength $channel(pmos_gate)]] + 0.4}]
@@ -197,34 +132,6 @@ set ntap_high [expr {$ntap_low + 0.6}]
 # A stub runs on Metal2 from a terminal to its net's track in the channel on
 # its side, so no two stubs meet.
 set right [expr {max($nmos_right, $pmos_right)}]
-
-proc add_point {channel_name net x} {
-    global extent
-    set key $channel_name,$net
-    if {[info exists extent($key)]} {
-        lassign $extent($key) low high
-        set extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set extent($key) [list $x $x]
-    }
-}
-
-proc stub {channel_name net x y} {
-    global channel stubs
-    set index [lsearch -exact $channel($channel_name) $net]
-    if {$index < 0} {
-        error "net $net has no track in channel $channel_name"
-    }
-    set track [track_y $channel_name $index]
-    if {$track > $y} {
-        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$track + 0.15}]
-    } else {
-        rect metal2 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] $y
-    }
-    cut via2 $x $track
-    add_point $channel_name $net $x
-    lappend stubs($channel_name,$net) $x
-}
 
 foreach {name w l gate drain source} $pmos_row {
     dict for {pin value} $pins(p_$name) {
@@ -256,109 +163,37 @@ rect metal1 [expr {$diode_cx - 0.3}] [expr {$tap_low + 0.1}] \
 # -----------------------------------------------------------------------------
 # Links between channels
 # -----------------------------------------------------------------------------
-# A net with tracks in more than one channel gets a vertical Metal4 link
-# near the middle of its terminals, moved aside by whole pitches until it
-# clears every other link and every via2 of its own tracks. The supplies
-# also reach their tap strips, and inn its TopMetal1 pad above the n-tap.
+# A net with tracks in more than one channel gets a vertical Metal4 link.
+# The supplies also reach their tap strips, and inn its TopMetal1 pad above
+# the n-tap.
 set pad_y [expr {$ntap_high + 2.0}]
 set placed {}
 
-proc clear_of {x low high net} {
-    global placed pitch stubs channel
-    foreach {other other_low other_high} $placed {
-        if {abs($x - $other) < $pitch - 0.01 && $low < $other_high + 0.5 \
-                && $high > $other_low - 0.5} {
-            return 0
-        }
-    }
-    foreach name [array names channel] {
-        if {![info exists stubs($name,$net)]} {
-            continue
-        }
-        foreach stub_x $stubs($name,$net) {
-            if {abs($x - $stub_x) < 0.45} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
-
 foreach net {vss vdd inn strobe strobeb dinp dinn latp latn setb rstb q qb
              dec dummy} {
-    set ys {}
-    set xs {}
-    foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
-        set index [lsearch -exact $channel($name) $net]
-        if {$index >= 0 && [info exists extent($name,$net)]} {
-            lappend ys [track_y $name $index]
-            lappend xs {*}$extent($name,$net)
-        }
-    }
     switch $net {
-        vss {lappend ys [expr {($tap_low + $tap_high) / 2}]}
-        vdd {lappend ys [expr {($ntap_low + $ntap_high) / 2}]}
-        inn {lappend ys $pad_y}
+        vss     {set end_y [expr {($tap_low + $tap_high) / 2}]}
+        vdd     {set end_y [expr {($ntap_low + $ntap_high) / 2}]}
+        inn     {set end_y $pad_y}
+        default {set end_y ""}
     }
-    set ys [lsort -real $ys]
-    set xs [lsort -real $xs]
-    set low  [expr {[lindex $ys 0] - 0.15}]
-    set high [expr {[lindex $ys end] + 0.15}]
-    set start [expr {round(([lindex $xs 0] + [lindex $xs end]) / 0.1) * 0.05}]
-    for {set step 0} {$step < 200} {incr step} {
-        set x [expr {$start + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * $pitch}]
-        if {[clear_of $x $low $high $net]} {
-            break
-        }
-    }
-    if {$step == 200} {
-        error "no room for the link of $net"
-    }
-    set column($net) $x
-    lappend placed $x $low $high
-    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-    foreach name {nmos_gate nmos_drain pmos_drain pmos_gate} {
-        set index [lsearch -exact $channel($name) $net]
-        if {$index >= 0 && [info exists extent($name,$net)]} {
-            cut via3 $x [track_y $name $index]
-            add_point $name $net $x
-        }
-    }
+    set column($net) [link $net $end_y]
 }
-
-foreach key [array names extent] {
-    lassign [split $key ,] name net
-    lassign $extent($key) low high
-    set y [track_y $name [lsearch -exact $channel($name) $net]]
-    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] \
-        [expr {$high + 0.15}] [expr {$y + 0.15}]
-}
+draw_tracks
 
 # -----------------------------------------------------------------------------
 # Taps and well
 # -----------------------------------------------------------------------------
 set tap_right [expr {$right + 0.8}]
-rect hvpsd   -0.8 $tap_low $tap_right $tap_high
-rect metal1  -0.6 [expr {$tap_low + 0.1}] [expr {$tap_right - 0.2}] [expr {$tap_high - 0.1}]
-rect hvpsc   -0.55 [expr {$tap_low + 0.15}] [expr {$tap_right - 0.25}] [expr {$tap_high - 0.15}]
+tie hvpsd hvpsc -0.8 $tap_low $tap_right $tap_high 0.2
 
-rect nwell   -1.6 [expr {$pmos_bottom}] [expr {$pmos_right + 0.8}] [expr {$ntap_high + 0.8}]
-rect hvnsd   -0.8 $ntap_low [expr {$pmos_right}] $ntap_high
-rect metal1  -0.6 [expr {$ntap_low + 0.1}] [expr {$pmos_right - 0.2}] [expr {$ntap_high - 0.1}]
-rect hvnsc   -0.55 [expr {$ntap_low + 0.15}] [expr {$pmos_right - 0.25}] [expr {$ntap_high - 0.15}]
+rect nwell -1.6 $pmos_bottom [expr {$pmos_right + 0.8}] [expr {$ntap_high + 0.8}]
+tie hvnsd hvnsc -0.8 $ntap_low $pmos_right $ntap_high 0.2
 
 # supply links end in a via stack on their tap strip
-proc stack {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut via1 $x $y
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut via2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut via3 $x $y
-}
-stack $column(vss) [expr {($tap_low + $tap_high) / 2}]
-set ntap_mid [expr {($ntap_low + $ntap_high) / 2}]
-stack $column(vdd) $ntap_mid
+set supply_stack {metal1 via1 metal2 via2 metal3 via3}
+stack $column(vss) [expr {($tap_low + $tap_high) / 2}] $supply_stack
+stack $column(vdd) [expr {($ntap_low + $ntap_high) / 2}] $supply_stack
 
 # -----------------------------------------------------------------------------
 # vth decoupling
@@ -399,10 +234,8 @@ rect metal5 [expr {$column(vss) - 0.4}] [expr {$vss_y + 0.4}] \
 # top plates to inn through a TopVia1 pad above the n-tap strip
 set pad_x   $column(inn)
 cut via4 $pad_x $pad_y
-rect metal5 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] \
-    [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
-rect via5   [expr {$pad_x - 0.5}] [expr {$pad_y - 0.5}] \
-    [expr {$pad_x + 0.5}] [expr {$pad_y + 0.5}]
+square metal5 $pad_x $pad_y 1.0
+cut via5 $pad_x $pad_y 0.5
 rect metal6 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] \
     [expr {$mim_x + $centre_low}] [expr {$pad_y + 1.0}]
 
@@ -416,15 +249,9 @@ foreach {port name} {inp pmos_gate inn pmos_gate strobe pmos_gate
     incr index
     lassign $extent($name,$port) low high
     set y [track_y $name [lsearch -exact $channel($name) $port]]
-    box [um [expr {$low - 0.1}]] [um [expr {$y - 0.1}]] \
-        [um [expr {$low + 0.1}]] [um [expr {$y + 0.1}]]
-    label $port c metal3
-    port make $index
+    pin $port metal3 [expr {$low - 0.1}] [expr {$y - 0.1}] \
+        [expr {$low + 0.1}] [expr {$y + 0.1}] $index
 }
 
-# -----------------------------------------------------------------------------
-# Output
-# -----------------------------------------------------------------------------
-select top cell
-gds write [file join $root build layout cotap_comparator.gds]
+write_cell
 quit -noprompt

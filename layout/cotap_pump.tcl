@@ -2,42 +2,8 @@
 # cotap_pump.tcl : layout of the charge-sharing switches
 # =============================================================================
 
-set root [pwd]
-file mkdir [file join $root build layout]
-
-cellname rename (UNNAMED) cotap_pump
-box values 0 0 0 0
-
-proc rect {type x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $type
-}
-
-proc pin {name type x1 y1 x2 y2} {
-    rect $type $x1 $y1 $x2 $y2
-    label $name c $type
-}
-
-proc via {type x y} {
-    rect $type [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# Places a generated device with the centre of its bounding box at x y,
-# which is the origin of every MOS cell of the kit. Each new cell is renamed,
-# because the generator's name hash repeats for other sizes and a second
-# device of that name redraws the first one.
-proc device {name generator x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    cellname rename [instance list celldef $name] pump_[string tolower $name]
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2)/2.0}]
-    set dy [expr {$y - ($y1 + $y2)/2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+open_cell cotap_pump
 
 # =============================================================================
 # Floor plan
@@ -74,10 +40,10 @@ foreach {name gate_n gate_p left right wn wp} $columns {
     set x [expr {$index * $pitch}]
     set keep_right [expr {$index == $count - 1}]
 
-    # devices
-    device X${name}N sg13_hv_nmos $x $row_n w $wn l 0.45 nf 1 guard 1 \
+    # devices, centred on the column
+    place X${name}N sg13_hv_nmos c $x $row_n w $wn l 0.45 nf 1 guard 1 \
         grc $keep_right
-    device X${name}P sg13_hv_pmos $x $row_p w $wp l 0.4 nf 1 guard 1 \
+    place X${name}P sg13_hv_pmos c $x $row_p w $wp l 0.4 nf 1 guard 1 \
         grc $keep_right
 
     # drain and source, nmos strip to pmos strip
@@ -124,17 +90,17 @@ foreach net [dict keys $terminals] {
     if {[dict exists $track $net]} {
         set y [dict get $track $net]
         foreach x $places {
-            via via2 $x $y
+            cut via2 $x $y 0.15
         }
         rect metal3 [expr {[lindex $places 0] - 0.15}] [expr {$y - 0.15}] \
             [expr {[lindex $places end] + 0.15}] [expr {$y + 0.15}]
         set label_x [lindex $places 0]
-        pin $net metal3 [expr {$label_x - 0.15}] [expr {$y - 0.15}] \
+        labelled $net metal3 [expr {$label_x - 0.15}] [expr {$y - 0.15}] \
             [expr {$label_x + 0.15}] [expr {$y + 0.15}]
     } else {
         rect metal2 [lindex $places 0] [expr {$bar - 0.1}] \
             [lindex $places end] [expr {$bar + 0.1}]
-        pin $net metal2 [expr {[lindex $places 0] + 0.1}] [expr {$bar - 0.1}] \
+        labelled $net metal2 [expr {[lindex $places 0] + 0.1}] [expr {$bar - 0.1}] \
             [expr {[lindex $places end] - 0.1}] [expr {$bar + 0.1}]
     }
 }
@@ -143,7 +109,7 @@ foreach net [dict keys $terminals] {
 # via sits on the outer edge of the ring, so its Metal1 leaves no notch, and
 # is moved outward, clear of the tail of the unused gate contact.
 set x_vss [lindex [lsort -real [dict get $terminals vss]] end]
-via via1 [expr {$x_vss - 0.05}] [expr {$row_n + [dict get $widths S2]/2.0 + 0.67}]
+cut via1 [expr {$x_vss - 0.05}] [expr {$row_n + [dict get $widths S2]/2.0 + 0.67}] 0.15
 
 # =============================================================================
 # Gates
@@ -176,21 +142,21 @@ foreach {gates rows stub side} [list $gates_n $rows_n $stub_n -1 $gates_p $rows_
             lassign [lindex $places 0] x y
             set y1 [expr {min($end, $end - $side * 0.5)}]
             set y2 [expr {max($end, $end - $side * 0.5)}]
-            pin $net metal2 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+            labelled $net metal2 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
             continue
         }
         if {[dict exists $cross $net]} {
             lappend xs [dict get $cross $net]
         }
         foreach x $xs {
-            via via2 $x $end
+            cut via2 $x $end 0.15
         }
         set xs [lsort -real $xs]
         rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$end - 0.15}] \
             [expr {[lindex $xs end] + 0.15}] [expr {$end + 0.15}]
         if {$side < 0 || ![dict exists $cross $net]} {
             set x [lindex $xs end]
-            pin $net metal3 [expr {$x - 0.15}] [expr {$end - 0.15}] \
+            labelled $net metal3 [expr {$x - 0.15}] [expr {$end - 0.15}] \
                 [expr {$x + 0.15}] [expr {$end + 0.15}]
         }
     }
@@ -207,8 +173,7 @@ foreach net {rnga rngab} {
 # Supply and output
 # =============================================================================
 
-pin vdd metal1 -0.98 [expr {$row_p - 0.5}] -0.82 [expr {$row_p + 0.5}]
+labelled vdd metal1 -0.98 [expr {$row_p - 0.5}] -0.82 [expr {$row_p + 0.5}]
 
-select top cell
-gds write [file join $root build layout cotap_pump.gds]
+write_cell
 quit -noprompt
