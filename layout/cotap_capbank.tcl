@@ -5,17 +5,16 @@
 # MIM side of the pad compensation, kept equal to the schematic's
 set compensation_side 21.1
 
-# unit, plate spacing and strap width
-set unit_side 28.8
-set gap       4.0
-set bar       2.0
+# unit, dummy strip, plate spacing and strap width
+set unit_side  28.8
+set strip_side 2.4
+set gap        4.0
+set bar        2.0
 
 # Units by row from the bottom: T on top, S on sec, D a dummy on bot.
 set floorplan {
-    {D D D D D D}
-    {D S T S S D}
-    {D S T S S D}
-    {D D D D D D}
+    {T S S S}
+    {T S S S}
 }
 
 set root [pwd]
@@ -48,16 +47,33 @@ proc place {master name x y} {
 
 drc off
 load cotap_capbank -force
-box values 0 0 0 0
 
 # -----------------------------------------------------------------------------
-# Unit and its own extent
+# Masters and their extents
 # -----------------------------------------------------------------------------
-magic::gencell sg13g2::cap_cmim unit_0_0 w $unit_side l $unit_side
-select cell unit_0_0
-set unit_master [instance list celldef]
+# unit, strips and ring corner
+foreach {kind width length} [list \
+        unit   $unit_side  $unit_side \
+        tall   $strip_side $unit_side \
+        wide   $unit_side  $strip_side \
+        corner $strip_side $strip_side] {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim ${kind}_master w $width l $length
+    select cell ${kind}_master
+    set master($kind) [instance list celldef]
+    lassign [box values] x1 y1 x2 y2
+    set extent($kind) [expr {$x2 - $x1}]
+    delete
+}
+
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim compensation w $compensation_side l $compensation_side
+select cell compensation
 lassign [box values] x1 y1 x2 y2
-set plate [expr {$x2 - $x1}]
+set comp_plate [expr {$x2 - $x1}]
+
+set plate $extent(unit)
+set band  $extent(tall)
 set pitch [expr {$plate + $gap}]
 
 # The generator sets TopMetal1 0.8 um inside the Metal5 plate.
@@ -65,170 +81,221 @@ set inset 0.8
 
 set rows    [llength $floorplan]
 set columns [llength [lindex $floorplan 0]]
-set height  [expr {$rows * $pitch - $gap}]
-set middle  [expr {$plate / 2.0}]
 set half    [expr {$bar / 2.0}]
+set margin  [expr {($gap - $bar) / 2.0}]
+
+# The side strips tie through the corner squares, which reach two rows only.
+if {$rows != 2} {
+    error "the floor plan needs two rows"
+}
 
 # -----------------------------------------------------------------------------
-# Array of units
+# Frame of units and dummy strips
 # -----------------------------------------------------------------------------
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        if {$row == 0 && $column == 0} continue
-        place $unit_master unit_${row}_${column} \
-            [expr {$x1 + $column * $pitch}] [expr {$y1 + $row * $pitch}]
+# Index 0 and the last index on each axis hold the strips, one gap from the
+# units, so every unit sees the same MIM edge on all four sides. The sec
+# collector and the ptap ring lie below the frame, the compensation and the
+# ring west of it. The compensation's Metal5 runs into the west strips across
+# a joint of 0.2 um, which keeps the two TopMetal1 plates 1.8 um apart.
+set ring      2.0
+set joint     0.2
+set origin(x) [expr {$ring + $comp_plate + $joint + $band + $gap}]
+set origin(y) [expr {$bar + $margin + $band + $gap}]
+set count(x)  $columns
+set count(y)  $rows
+
+foreach axis {x y} {
+    set last($axis) [expr {$count($axis) + 1}]
+    set low($axis,0)  [expr {$origin($axis) - $gap - $band}]
+    set high($axis,0) [expr {$origin($axis) - $gap}]
+    for {set k 1} {$k <= $last($axis)} {incr k} {
+        set low($axis,$k)  [expr {$origin($axis) + ($k - 1) * $pitch}]
+        set high($axis,$k) [expr {$low($axis,$k) + ($k == $last($axis) ? $band : $plate)}]
+    }
+    for {set k 0} {$k <= $last($axis)} {incr k} {
+        set mid($axis,$k) [expr {($low($axis,$k) + $high($axis,$k)) / 2.0}]
+    }
+}
+set frame_x2 $high(x,$last(x))
+set frame_y2 $high(y,$last(y))
+
+# R marks a strip of the ring, the rest comes from the floor plan.
+for {set j 0} {$j <= $last(y)} {incr j} {
+    for {set i 0} {$i <= $last(x)} {incr i} {
+        set inner_x [expr {$i > 0 && $i < $last(x)}]
+        set inner_y [expr {$j > 0 && $j < $last(y)}]
+        if {$inner_x && $inner_y} {
+            set row    [expr {$j - 1}]
+            set column [expr {$i - 1}]
+            set role($j,$i) [lindex $floorplan $row $column]
+            place $master(unit) unit_${row}_$column $low(x,$i) $low(y,$j)
+            continue
+        }
+        set role($j,$i) R
+        set kind [expr {$inner_x ? "wide" : ($inner_y ? "tall" : "corner")}]
+        place $master($kind) dummy_${j}_$i $low(x,$i) $low(y,$j)
     }
 }
 
 # -----------------------------------------------------------------------------
 # Bottom plates on Metal5
 # -----------------------------------------------------------------------------
-# Straps join every plate to its neighbours. The row below the array gets
-# stubs, so the dummy ties of the first row sit as on every other row.
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row * $pitch + $middle}]
-    for {set column 1} {$column < $columns} {incr column} {
-        set x [expr {$column * $pitch}]
-        paint_box m5 [expr {$x - $gap}] [expr {$y - $half}] $x [expr {$y + $half}]
+# Straps join every unit to its four neighbours.
+for {set j 1} {$j < $last(y)} {incr j} {
+    for {set i 0} {$i < $last(x)} {incr i} {
+        paint_box m5 $high(x,$i) [expr {$mid(y,$j) - $half}] \
+            $low(x,[expr {$i + 1}]) [expr {$mid(y,$j) + $half}]
     }
 }
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row * $pitch}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $pitch + $middle}]
-        paint_box m5 [expr {$x - $half}] [expr {$y - $gap}] [expr {$x + $half}] $y
+for {set i 1} {$i < $last(x)} {incr i} {
+    for {set j 0} {$j < $last(y)} {incr j} {
+        paint_box m5 [expr {$mid(x,$i) - $half}] $high(y,$j) \
+            [expr {$mid(x,$i) + $half}] $low(y,[expr {$j + 1}])
     }
 }
 
 # -----------------------------------------------------------------------------
-# Ties below every unit
+# Ties in the row channels
 # -----------------------------------------------------------------------------
-# Every unit has the same TopMetal1 tab over the strap below it. Only a
-# dummy's tab carries the TopVia1 that ties its top plate to bot.
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row * $pitch}]
-    set via_y [expr {$y - $gap / 2.0}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $pitch + $middle}]
-        paint_box m6 [expr {$x - $half}] [expr {$via_y - 1.0}] [expr {$x + $half}] [expr {$y + $inset + 1.0}]
-        if {[lindex $floorplan $row $column] eq "D"} {
-            topvia $x $via_y
+# Every strap across a row channel carries a TopVia1 under a TopMetal1 piece
+# on bot, so each unit has the same piece above and below it. A piece next to
+# a strip or a dummy unit reaches into that top plate and ties it to bot.
+for {set i 1} {$i < $last(x)} {incr i} {
+    for {set j 0} {$j < $last(y)} {incr j} {
+        set above [expr {$j + 1}]
+        set via_y [expr {($high(y,$j) + $low(y,$above)) / 2.0}]
+        set y1 [expr {$via_y - $half}]
+        set y2 [expr {$via_y + $half}]
+        if {$role($j,$i) in {D R}} {
+            set y1 [expr {$high(y,$j) - $inset - 1.0}]
         }
+        if {$role($above,$i) in {D R}} {
+            set y2 [expr {$low(y,$above) + $inset + 1.0}]
+        }
+        paint_box m6 [expr {$mid(x,$i) - $half}] $y1 [expr {$mid(x,$i) + $half}] $y2
+        topvia $mid(x,$i) $via_y
+    }
+}
+
+# The corner squares tie the side strips next to them.
+foreach i [list 0 $last(x)] {
+    foreach j [list 0 $rows] {
+        set above [expr {$j + 1}]
+        set via_y [expr {($high(y,$j) + $low(y,$above)) / 2.0}]
+        paint_box m5 $low(x,$i) $high(y,$j) $high(x,$i) $low(y,$above)
+        paint_box m6 [expr {$low(x,$i) + $inset}] [expr {$high(y,$j) - $inset - 1.0}] \
+            [expr {$high(x,$i) - $inset}] [expr {$low(y,$above) + $inset + 1.0}]
+        topvia $mid(x,$i) $via_y
     }
 }
 
 # -----------------------------------------------------------------------------
 # Column buses on TopMetal1
 # -----------------------------------------------------------------------------
-# Each bus runs in the channel left of its column and takes the net of the
-# active units there. The sec buses reach the collector above the array and
-# the top buses the collector below it. A channel beside dummies alone
-# carries a bot bus, so the last active column sees a bus on both sides too.
-set collector  4.0
-set sec_bottom [expr {$height + 2.0}]
-set top_top    [expr {-$gap - 2.0}]
-set reach(T)   {}
-set reach(S)   {}
+# Each bus runs in the channel west of its column and takes the net of the
+# active units there. The sec buses reach the collector below the frame. The
+# channel east of the last column carries a bus on bot, so every unit sees a
+# bus on both sides.
+set reach(T) {}
+set reach(S) {}
+set bus_y1 [expr {$low(y,1) - $gap}]
+set bus_y2 $low(y,$last(y))
 
-for {set column 1} {$column < $columns} {incr column} {
+for {set i 1} {$i <= $last(x)} {incr i} {
+    set bus_x1 [expr {$high(x,[expr {$i - 1}]) + $margin}]
+    set bus_x2 [expr {$low(x,$i) - $margin}]
+    set bus($i) [list $bus_x1 $bus_x2]
+    if {$i == $last(x)} {
+        paint_box m6 $bus_x1 $bus_y1 $bus_x2 $bus_y2
+        for {set j 1} {$j < $last(y)} {incr j} {
+            topvia [expr {($bus_x1 + $bus_x2) / 2.0}] $mid(y,$j)
+        }
+        continue
+    }
+
     set nets {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set kind [lindex $floorplan $row $column]
-        if {$kind ne "D" && $kind ni $nets} {
-            lappend nets $kind
+    for {set j 1} {$j < $last(y)} {incr j} {
+        if {$role($j,$i) ne "D" && $role($j,$i) ni $nets} {
+            lappend nets $role($j,$i)
         }
     }
-    if {[llength $nets] > 1} {
-        error "column $column mixes top and sec units"
+    if {[llength $nets] != 1} {
+        error "column [expr {$i - 1}] needs its active units on one net"
     }
-    set bus_x1 [expr {$column * $pitch - $gap + 1.0}]
-    set bus_x2 [expr {$column * $pitch - 1.0}]
-    switch [lindex $nets 0] {
-        T {
-            paint_box m6 $bus_x1 [expr {$top_top - 2.0}] $bus_x2 $height
-            lappend reach(T) $column
-        }
-        S {
-            paint_box m6 $bus_x1 [expr {-$gap}] $bus_x2 [expr {$sec_bottom + 2.0}]
-            lappend reach(S) $column
-        }
-        default {
-            paint_box m6 $bus_x1 [expr {-$gap}] $bus_x2 $height
-            for {set row 0} {$row < $rows} {incr row} {
-                topvia [expr {($bus_x1 + $bus_x2) / 2.0}] [expr {$row * $pitch + $middle}]
-            }
-        }
-    }
+    set net [lindex $nets 0]
+    lappend reach($net) $i
+    paint_box m6 $bus_x1 [expr {$net eq "S" ? 0 : $bus_y1}] $bus_x2 $bus_y2
 
     # tabs of the active units into the bus
-    for {set row 0} {$row < $rows} {incr row} {
-        if {[lindex $floorplan $row $column] ne "D"} {
-            set y [expr {$row * $pitch + $middle}]
-            paint_box m6 $bus_x1 [expr {$y - $half}] [expr {$column * $pitch + $inset + 1.0}] [expr {$y + $half}]
+    for {set j 1} {$j < $last(y)} {incr j} {
+        if {$role($j,$i) ne "D"} {
+            paint_box m6 $bus_x1 [expr {$mid(y,$j) - $half}] \
+                [expr {$low(x,$i) + $inset + 1.0}] [expr {$mid(y,$j) + $half}]
         }
     }
 }
-if {$reach(T) eq {} || $reach(S) eq {}} {
-    error "the floor plan needs units on both top and sec"
+if {$reach(T) ne {1} || $reach(S) eq {}} {
+    error "the top units belong in the first column alone, the sec units east of it"
 }
+
+# sec collector below the frame
+paint_box m6 0 0 [lindex $bus([lindex $reach(S) end]) 1] $bar
 
 # -----------------------------------------------------------------------------
 # Compensation of the pad cell
 # -----------------------------------------------------------------------------
-# One MIM below the top collector, under the first top column, in parallel
-# with the fixed section. Its Metal5 joins the stub of that column and its
-# TopMetal1 the collector.
-set anchor_x [expr {[lindex $reach(T) 0] * $pitch + $middle}]
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim compensation w $compensation_side l $compensation_side
+# One MIM west of the frame, in parallel with the fixed section. Its Metal5
+# joins the west strips, and the top wire reaches its TopMetal1 through the
+# strip gap between the rows.
+set junction [expr {($high(y,1) + $low(y,2)) / 2.0}]
+set comp_x   $ring
+set comp_y   [expr {$junction - $comp_plate / 2.0}]
 select cell compensation
-lassign [box values] cx1 cy1 cx2 cy2
-set comp_plate [expr {$cx2 - $cx1}]
-set comp_top   [expr {$top_top - $collector - 2.0}]
-move to [expr {$anchor_x - $comp_plate / 2.0}]um [expr {$comp_top - $comp_plate}]um
-set comp_tab [expr {$anchor_x + 3.0}]
-paint_box m5 [expr {$anchor_x - $half}] $comp_top [expr {$anchor_x + $half}] [expr {-$gap}]
-paint_box m6 $comp_tab [expr {$comp_top - $inset - 1.0}] [expr {$comp_tab + $bar}] [expr {$top_top - $collector}]
-
-# -----------------------------------------------------------------------------
-# Collectors
-# -----------------------------------------------------------------------------
-set sec_x1 [expr {[lindex $reach(S) 0] * $pitch - $gap + 1.0}]
-set sec_x2 [expr {[lindex $reach(S) end] * $pitch - 1.0}]
-set top_x1 [expr {[lindex $reach(T) 0] * $pitch - $gap + 1.0}]
-set top_x2 [expr {max([lindex $reach(T) end] * $pitch - 1.0, $comp_tab + $bar)}]
-paint_box m6 $sec_x1 $sec_bottom $sec_x2 [expr {$sec_bottom + $collector}]
-paint_box m6 $top_x1 [expr {$top_top - $collector}] $top_x2 $top_top
+move to ${comp_x}um ${comp_y}um
+paint_box m5 [expr {$comp_x + $comp_plate}] $comp_y $low(x,0) [expr {$comp_y + $comp_plate}]
+paint_box m6 [expr {$comp_x + $comp_plate - $inset - 1.0}] [expr {$junction - $half}] \
+    [lindex $bus(1) 1] [expr {$junction + $half}]
 
 # -----------------------------------------------------------------------------
 # Substrate ring
 # -----------------------------------------------------------------------------
 # A ptap ring on vss around the bank takes the substrate current that the
-# bottom plates couple in at every phase edge.
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set ring 2.0
-set rx1 [expr {$bx1 - 2.0 - $ring}]
-set ry1 [expr {$by1 - 2.0 - $ring}]
-set rx2 [expr {$bx2 + 2.0 + $ring}]
-set ry2 [expr {$by2 + 2.0 + $ring}]
-foreach {left bottom right top} [list \
-        $rx1 $ry1 $rx2 [expr {$ry1 + $ring}] \
-        $rx1 [expr {$ry2 - $ring}] $rx2 $ry2 \
-        $rx1 $ry1 [expr {$rx1 + $ring}] $ry2 \
-        [expr {$rx2 - $ring}] $ry1 $rx2 $ry2] {
-    paint_box ptap $left $bottom $right $top
-    paint_box ptapc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
-    paint_box m1 $left $bottom $right $top
+# bottom plates couple in at every phase edge. It runs under the outer edge
+# of the strips, under the sec collector and west of the compensation.
+# Magic grows pSD 0.03 um around a ptap, so the ring stands back by as much
+# and the outline stays on the pads.
+set implant 0.03
+set rx1 $implant
+set ry1 $implant
+set rx2 [expr {$frame_x2 - $implant}]
+set ry2 [expr {$frame_y2 - $implant}]
+foreach {x1 y1 x2 y2} [list \
+        $rx1 $ry1 $rx2 $ring \
+        $rx1 [expr {$frame_y2 - $ring}] $rx2 $ry2 \
+        $rx1 $ry1 $ring $ry2 \
+        [expr {$frame_x2 - $ring}] $ry1 $rx2 $ry2] {
+    paint_box ptap $x1 $y1 $x2 $y2
+    paint_box ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    paint_box m1 $x1 $y1 $x2 $y2
 }
 
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
-label_box top m6 $top_x1 [expr {$top_top - $collector}] [expr {$top_x1 + $bar}] $top_top
-label_box bot m5 [expr {$middle - $half}] [expr {-$gap}] [expr {$middle + $half}] 0
-label_box sec m6 $sec_x1 $sec_bottom [expr {$sec_x1 + $bar}] [expr {$sec_bottom + $collector}]
-label_box vss m1 $rx1 $ry1 [expr {$rx1 + $ring}] [expr {$ry1 + $ring}]
+# The pump lies west and the comparator north. top and bot leave the
+# compensation's plates for the west edge, top also for the north edge, and
+# sec leaves its collector at the south-west corner.
+set comp_top_x1 [expr {$comp_x + $inset}]
+set comp_top_y2 [expr {$comp_y + $comp_plate - $inset}]
+paint_box m6 0 [expr {$comp_top_y2 - $bar}] [expr {$comp_top_x1 + 1.0}] $comp_top_y2
+paint_box m6 $comp_top_x1 [expr {$comp_top_y2 - 1.0}] [expr {$comp_top_x1 + $bar}] $frame_y2
+paint_box m5 0 $comp_y [expr {$comp_x + 1.0}] [expr {$comp_y + $bar}]
+
+label_box top m6 0 [expr {$comp_top_y2 - $bar}] $ring $comp_top_y2
+label_box top m6 $comp_top_x1 [expr {$frame_y2 - $ring}] [expr {$comp_top_x1 + $bar}] $frame_y2
+label_box bot m5 0 $comp_y $ring [expr {$comp_y + $bar}]
+label_box sec m6 0 0 $ring $bar
+label_box vss m1 [expr {$frame_x2 - $ring}] $ry1 $rx2 $ring
 
 # -----------------------------------------------------------------------------
 # Output
