@@ -2,6 +2,9 @@
 # cotap_capbank.tcl : sampling capacitor bank layout
 # =============================================================================
 
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+open_cell cotap_capbank
+
 # MIM side of the pad compensation, kept equal to the schematic's
 set compensation_side 21.1
 
@@ -16,37 +19,6 @@ set floorplan {
     {T S S S}
     {T S S S}
 }
-
-set root [pwd]
-file mkdir [file join $root build layout]
-
-# -----------------------------------------------------------------------------
-# Helpers
-# -----------------------------------------------------------------------------
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc label_box {text layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    port make
-}
-
-# TopVia1 of one cut, with TopMetal1 and Metal5 around it from the caller
-proc topvia {x y} {
-    paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
-
-proc place {master name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $master
-    identify $name
-}
-
-drc off
-load cotap_capbank -force
 
 # -----------------------------------------------------------------------------
 # Masters and their extents
@@ -128,12 +100,12 @@ for {set j 0} {$j <= $last(y)} {incr j} {
             set row    [expr {$j - 1}]
             set column [expr {$i - 1}]
             set role($j,$i) [lindex $floorplan $row $column]
-            place $master(unit) unit_${row}_$column $low(x,$i) $low(y,$j)
+            place_cell $master(unit) unit_${row}_$column $low(x,$i) $low(y,$j)
             continue
         }
         set role($j,$i) R
         set kind [expr {$inner_x ? "wide" : ($inner_y ? "tall" : "corner")}]
-        place $master($kind) dummy_${j}_$i $low(x,$i) $low(y,$j)
+        place_cell $master($kind) dummy_${j}_$i $low(x,$i) $low(y,$j)
     }
 }
 
@@ -143,13 +115,13 @@ for {set j 0} {$j <= $last(y)} {incr j} {
 # Straps join every unit to its four neighbours.
 for {set j 1} {$j < $last(y)} {incr j} {
     for {set i 0} {$i < $last(x)} {incr i} {
-        paint_box m5 $high(x,$i) [expr {$mid(y,$j) - $half}] \
+        rect m5 $high(x,$i) [expr {$mid(y,$j) - $half}] \
             $low(x,[expr {$i + 1}]) [expr {$mid(y,$j) + $half}]
     }
 }
 for {set i 1} {$i < $last(x)} {incr i} {
     for {set j 0} {$j < $last(y)} {incr j} {
-        paint_box m5 [expr {$mid(x,$i) - $half}] $high(y,$j) \
+        rect m5 [expr {$mid(x,$i) - $half}] $high(y,$j) \
             [expr {$mid(x,$i) + $half}] $low(y,[expr {$j + 1}])
     }
 }
@@ -172,8 +144,8 @@ for {set i 1} {$i < $last(x)} {incr i} {
         if {$role($above,$i) in {D R}} {
             set y2 [expr {$low(y,$above) + $inset + 1.0}]
         }
-        paint_box m6 [expr {$mid(x,$i) - $half}] $y1 [expr {$mid(x,$i) + $half}] $y2
-        topvia $mid(x,$i) $via_y
+        rect m6 [expr {$mid(x,$i) - $half}] $y1 [expr {$mid(x,$i) + $half}] $y2
+        cut via5 $mid(x,$i) $via_y 0.31
     }
 }
 
@@ -182,10 +154,10 @@ foreach i [list 0 $last(x)] {
     foreach j [list 0 $rows] {
         set above [expr {$j + 1}]
         set via_y [expr {($high(y,$j) + $low(y,$above)) / 2.0}]
-        paint_box m5 $low(x,$i) $high(y,$j) $high(x,$i) $low(y,$above)
-        paint_box m6 [expr {$low(x,$i) + $inset}] [expr {$high(y,$j) - $inset - 1.0}] \
+        rect m5 $low(x,$i) $high(y,$j) $high(x,$i) $low(y,$above)
+        rect m6 [expr {$low(x,$i) + $inset}] [expr {$high(y,$j) - $inset - 1.0}] \
             [expr {$high(x,$i) - $inset}] [expr {$low(y,$above) + $inset + 1.0}]
-        topvia $mid(x,$i) $via_y
+        cut via5 $mid(x,$i) $via_y 0.31
     }
 }
 
@@ -206,9 +178,9 @@ for {set i 1} {$i <= $last(x)} {incr i} {
     set bus_x2 [expr {$low(x,$i) - $margin}]
     set bus($i) [list $bus_x1 $bus_x2]
     if {$i == $last(x)} {
-        paint_box m6 $bus_x1 $bus_y1 $bus_x2 $bus_y2
+        rect m6 $bus_x1 $bus_y1 $bus_x2 $bus_y2
         for {set j 1} {$j < $last(y)} {incr j} {
-            topvia [expr {($bus_x1 + $bus_x2) / 2.0}] $mid(y,$j)
+            cut via5 [expr {($bus_x1 + $bus_x2) / 2.0}] $mid(y,$j) 0.31
         }
         continue
     }
@@ -224,12 +196,12 @@ for {set i 1} {$i <= $last(x)} {incr i} {
     }
     set net [lindex $nets 0]
     lappend reach($net) $i
-    paint_box m6 $bus_x1 [expr {$net eq "S" ? 0 : $bus_y1}] $bus_x2 $bus_y2
+    rect m6 $bus_x1 [expr {$net eq "S" ? 0 : $bus_y1}] $bus_x2 $bus_y2
 
     # tabs of the active units into the bus
     for {set j 1} {$j < $last(y)} {incr j} {
         if {$role($j,$i) ne "D"} {
-            paint_box m6 $bus_x1 [expr {$mid(y,$j) - $half}] \
+            rect m6 $bus_x1 [expr {$mid(y,$j) - $half}] \
                 [expr {$low(x,$i) + $inset + 1.0}] [expr {$mid(y,$j) + $half}]
         }
     }
@@ -239,7 +211,7 @@ if {$reach(T) ne {1} || $reach(S) eq {}} {
 }
 
 # sec collector below the frame
-paint_box m6 0 0 [lindex $bus([lindex $reach(S) end]) 1] $bar
+rect m6 0 0 [lindex $bus([lindex $reach(S) end]) 1] $bar
 
 # -----------------------------------------------------------------------------
 # Compensation of the pad cell
@@ -252,8 +224,8 @@ set comp_x   $ring
 set comp_y   [expr {$junction - $comp_plate / 2.0}]
 select cell compensation
 move to ${comp_x}um ${comp_y}um
-paint_box m5 [expr {$comp_x + $comp_plate}] $comp_y $low(x,0) [expr {$comp_y + $comp_plate}]
-paint_box m6 [expr {$comp_x + $comp_plate - $inset - 1.0}] [expr {$junction - $half}] \
+rect m5 [expr {$comp_x + $comp_plate}] $comp_y $low(x,0) [expr {$comp_y + $comp_plate}]
+rect m6 [expr {$comp_x + $comp_plate - $inset - 1.0}] [expr {$junction - $half}] \
     [lindex $bus(1) 1] [expr {$junction + $half}]
 
 # -----------------------------------------------------------------------------
@@ -274,9 +246,9 @@ foreach {x1 y1 x2 y2} [list \
         $rx1 [expr {$frame_y2 - $ring}] $rx2 $ry2 \
         $rx1 $ry1 $ring $ry2 \
         [expr {$frame_x2 - $ring}] $ry1 $rx2 $ry2] {
-    paint_box ptap $x1 $y1 $x2 $y2
-    paint_box ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    paint_box m1 $x1 $y1 $x2 $y2
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m1 $x1 $y1 $x2 $y2
 }
 
 # -----------------------------------------------------------------------------
@@ -287,20 +259,19 @@ foreach {x1 y1 x2 y2} [list \
 # sec leaves its collector at the south-west corner.
 set comp_top_x1 [expr {$comp_x + $inset}]
 set comp_top_y2 [expr {$comp_y + $comp_plate - $inset}]
-paint_box m6 0 [expr {$comp_top_y2 - $bar}] [expr {$comp_top_x1 + 1.0}] $comp_top_y2
-paint_box m6 $comp_top_x1 [expr {$comp_top_y2 - 1.0}] [expr {$comp_top_x1 + $bar}] $frame_y2
-paint_box m5 0 $comp_y [expr {$comp_x + 1.0}] [expr {$comp_y + $bar}]
+rect m6 0 [expr {$comp_top_y2 - $bar}] [expr {$comp_top_x1 + 1.0}] $comp_top_y2
+rect m6 $comp_top_x1 [expr {$comp_top_y2 - 1.0}] [expr {$comp_top_x1 + $bar}] $frame_y2
+rect m5 0 $comp_y [expr {$comp_x + 1.0}] [expr {$comp_y + $bar}]
 
-label_box top m6 0 [expr {$comp_top_y2 - $bar}] $ring $comp_top_y2
-label_box top m6 $comp_top_x1 [expr {$frame_y2 - $ring}] [expr {$comp_top_x1 + $bar}] $frame_y2
-label_box bot m5 0 $comp_y $ring [expr {$comp_y + $bar}]
-label_box sec m6 0 0 $ring $bar
-label_box vss m1 [expr {$frame_x2 - $ring}] $ry1 $rx2 $ring
+pin top m6 0 [expr {$comp_top_y2 - $bar}] $ring $comp_top_y2
+pin top m6 $comp_top_x1 [expr {$frame_y2 - $ring}] [expr {$comp_top_x1 + $bar}] $frame_y2
+pin bot m5 0 $comp_y $ring [expr {$comp_y + $bar}]
+pin sec m6 0 0 $ring $bar
+pin vss m1 [expr {$frame_x2 - $ring}] $ry1 $rx2 $ring
 
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
-select top cell
 port renumber
-gds write [file join $root build layout cotap_capbank.gds]
+write_cell
 quit -noprompt
