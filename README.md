@@ -138,12 +138,12 @@ The table below lists the folders.
 | model/ | the real-number model of the converter and comparator, which instantiates the debounce RTL |
 | rtl/ | the debounce in SystemVerilog |
 | flow/ | the stock OpenROAD flow of the debounce (configuration, constraints, run script and the netlist script) |
-| benches/top/ | whole-circuit decks (top, range, power, vddd_off, electrode sweep), their shared stimulus, the two views of the whole circuit (the RTL view cotap_cosim.spice with its d_cosim wrapper, and the routed top) and figures.tcl, which reads their tables and the debounce bench's |
+| benches/top/ | whole-circuit decks (top, range, power, vddd_off, electrode sweep, the macro with its pad as one capacitor), their shared stimulus, the two views of the whole circuit (the RTL view cotap_cosim.spice with its d_cosim wrapper, and the routed top) and figures.tcl, which reads their tables and the debounce bench's |
 | benches/blocks/ | block benches (pump, bank, comparator, offset, clock generator, routed debounce) and the crossings configuration |
 | benches/model/ | the model bench (model.tcl) with its block runs and short whole-circuit runs |
 | benches/logic/ | the Icarus benches of the debounce and their script |
 | benches/datasheet/ | the datasheet's own runs, its table script and the gnuplot files of its curves |
-| signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, each drawn block and the drawn macro), the locked limits and the pending list |
 | tests/ | tests of the project's own measurements, their cases and the planted faults |
 | doc/ | design review table, design notes, the pictures of the drawn blocks, and the datasheet with its curves |
 | runs/ | records of runs made outside the sign-off set: the step-control cases and the VR source search |
