@@ -7,6 +7,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/cotap_*.tcl))
 PADCELL := build/padcell/padcell_wiring.spice
 COSIM   := build/cosim/cotap_debounce
+MACRO   := build/layout/cotap.gds
+ROUTED  := build/flow/cotap_debounce.spice build/flow/results/ihp-sg13g2/cotap_debounce/base/6_final.gds
 
 .PHONY: sim logic layout padcell cosim pictures sweep crossings offset flow datasheet datasheet-tools test
 
@@ -19,14 +21,22 @@ sim: layout $(PADCELL) $(COSIM)
 logic:
 	signoff sim signoff/cotap.toml logic
 
-# drawn blocks, one Magic script each
-layout: $(LAYOUTS)
+# drawn blocks, one Magic script each, then the core and the macro
+layout: $(LAYOUTS) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# cotap_core and cotap, with the macro's LEF
+$(MACRO): layout/cotap.tcl layout/helpers.tcl $(LAYOUTS) $(ROUTED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cotap.tcl </dev/null > build/layout/cotap.log 2>&1 \
+		|| { tail -20 build/layout/cotap.log; exit 1; }
+	@for built in $@ build/layout/cotap_core.gds build/layout/cotap.lef; do \
+	    test -s $$built || { echo "layout/cotap.tcl wrote no $$built"; tail -20 build/layout/cotap.log; exit 1; }; \
+	done
 
 # pad metal and wiring of the kit's analog pad cell, from its drawn layout
 padcell: $(PADCELL)
@@ -95,7 +105,9 @@ crossings: layout $(PADCELL) $(COSIM)
 
 # debounce through the stock flow and its routed subcircuit; the sign-off
 # bench debounce_block simulates that subcircuit at every corner
-flow:
+flow: $(ROUTED)
+
+$(ROUTED) &: rtl/cotap_debounce.sv $(wildcard flow/*)
 	tclsh flow/run.tcl build/flow
 
 # datasheet curves from their own runs, one --out folder a run

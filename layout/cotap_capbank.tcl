@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 open_cell cotap_capbank
 
 # MIM side of the pad compensation, kept equal to the schematic's
-set compensation_side 21.1
+set compensation_side 21.0
 
 # unit, dummy strip, plate spacing and strap width
 set unit_side  28.8

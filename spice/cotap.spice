@@ -11,7 +11,4 @@ Xcore     vdd vddd vss vr vth pad clk range_a raw cotap_core
 * debounce, routed by the stock flow
 Xdebounce clk rst_n range_a raw touch vddd vss cotap_debounce
 
-* route from the debounce to the touch pin, until the top cell is drawn
-Xwire_touch touch vss cparasitic c=5f
-
 .ends cotap

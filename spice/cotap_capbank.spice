@@ -13,16 +13,17 @@
 * device of its own.
 
 * The pad cell as drawn (0.43 pF of pad metal and wiring, 0.2 to 0.27 pF of
-* ESD devices) and the switch junctions on pad add about 0.67 pF to the
-* electrode. The same capacitance beside C keeps the untouched Vx at VR in
-* both ranges. The layout script holds the same side and changes with it.
-.param compensation_side = 21.1u
+* ESD devices), the switch junctions on pad and the core's 3 fF pad route
+* add about 0.66 pF to the electrode. The same capacitance beside C keeps
+* the untouched Vx at VR in both ranges. The layout script holds the same
+* side and changes with it.
+.param compensation_side = 21.0u
 
 * fixed section, 2.5 pF
 XC1 top bot cap_cmim w=28.8u l=28.8u
 XC2 top bot cap_cmim w=28.8u l=28.8u
 
-* pad compensation, 0.671 pF (0.667 pF of area, 3.4 fF of edge)
+* pad compensation, 0.664 pF (0.661 pF of area, 3.4 fF of edge)
 XC9 top bot cap_cmim w={compensation_side} l={compensation_side}
 
 * range A section, 7.5 pF

@@ -1,5 +1,5 @@
 * =============================================================================
-* cotap_core.spice : COTAP analog core with estimated routing
+* cotap_core.spice : COTAP analog core
 * =============================================================================
 
 .subckt cotap_core vdd vddd vss vr vth pad clk range_a raw
@@ -18,33 +18,5 @@ Xbank top bot sec vss cotap_capbank
 * decision
 Xcomparator top vth strobe dec vdd vss cotap_comparator
 Xleveldown  dec raw vddd vss cotap_leveldown
-
-* -----------------------------------------------------------------------------
-* Routing between blocks
-* -----------------------------------------------------------------------------
-* No drawn block holds these wires, so they stay until the core is drawn.
-* top runs from the pump over the bank to the comparator, pad and vr from the
-* pins to the pump, bot and sec between the pump and the bank. The phases,
-* the range and the strobe run from the clock generator to the pump and the
-* comparator, clk_hv and rng_hv from the shifters to the clock generator.
-Xwire_p1    p1     vss cparasitic c=15f
-Xwire_p1b   p1b    vss cparasitic c=15f
-Xwire_p1d   p1d    vss cparasitic c=15f
-Xwire_p1db  p1db   vss cparasitic c=15f
-Xwire_p2    p2     vss cparasitic c=15f
-Xwire_p2b   p2b    vss cparasitic c=15f
-Xwire_rnga  rnga   vss cparasitic c=10f
-Xwire_rngab rngab  vss cparasitic c=10f
-Xwire_strb  strobe vss cparasitic c=10f
-Xwire_clk   clk_hv vss cparasitic c=5f
-Xwire_rng   rng_hv vss cparasitic c=5f
-Xwire_top   top    vss cparasitic c=20f
-Xwire_bot   bot    vss cparasitic c=10f
-Xwire_sec   sec    vss cparasitic c=10f
-Xwire_pad   pad    vss cparasitic c=10f
-Xwire_vr    vr     vss cparasitic c=20f
-Xwire_vth   vth    vss cparasitic c=10f
-Xwire_dec   dec    vss cparasitic c=5f
-Xwire_raw   raw    vss cparasitic c=5f
 
 .ends cotap_core

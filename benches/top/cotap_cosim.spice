@@ -9,9 +9,6 @@
 Xcore     vdd vddd vss vr vth pad clk range_a raw cotap_core
 Xdebounce clk rst_n range_a raw touch vddd vss cotap_debounce_rtl
 
-* route from the debounce to the touch pin, as in spice/cotap.spice
-Xwire_touch touch vss cparasitic c=5f
-
 .ends cotap_cosim
 
 * -----------------------------------------------------------------------------
@@ -22,7 +19,7 @@ Xwire_touch touch vss cparasitic c=5f
 * bridges read the buffered levels and drive touch through the output buffer.
 .subckt cotap_debounce_rtl clk rst_n range_a raw touch vddd vss
 
-Xclk_in   clk_buf   clk     vddd vss sg13g2_buf_4
+Xclk_in   clk_buf   clk     vddd vss sg13g2_buf_1
 Xrst_in   rst_buf   rst_n   vddd vss sg13g2_buf_1
 Xrange_in range_buf range_a vddd vss sg13g2_buf_1
 Xraw_in   raw_buf   raw     vddd vss sg13g2_buf_1
