@@ -494,6 +494,43 @@ carries about 0.2% of run-to-run spread, against the 4.5 uW limit. The
 window and the pad wiring's order were left as they are, and the spread is
 stated here.
 
+1.36 Clock tree of the small debounce block
+--------------------------------------------
+
+On its own 40 um grid the stock flow built the debounce's clock tree from
+buf_1 cells, where the 150 um route had used buf_4. debounce_block at
+slow_cold then stopped with 'timestep too small, trouble with node clk' at
+the falling clk edge of 1.5T with 50 ns clock edges, while the run with
+5 ns edges and every run at tt and fast_hot finished. The same deck with
+the routed netlist's root buffer typed as buf_4 finished both runs at
+slow_cold with the flag right. The flow now gets CTS_BUF_LIST =
+sg13g2_buf_4, so the tree is built of buf_4 as before, and the RTL view's
+clk input cell follows it. Why Newton fails at the buf_1 input was not
+found. The slacks moved by less than 0.03 ns (section 9).
+
+1.37 Via stacks beside the pump's pins
+--------------------------------------
+
+The first core placed its via stacks on the pump's sec, pad and vss pins at
+points taken from the bounding boxes of the merged Metal2, and LVS split
+sec and pad from their switches. The pump's source and drain wires are
+0.225 um lines joined by a bar at the label, so a merged box holds open
+ground between them, and the Metal2 pads of those stacks stood alone below
+the minimum area. Each stack now lands on a line of its own pin, chosen
+from the pump's unmerged shapes, and every pad of Metal2 to Metal4 between
+two cuts is 0.4 um square for the minimum area of 0.144 um2.
+
+1.38 The macro placed by the debounce's extent
+----------------------------------------------
+
+The first top script read the extent of cotap_core after loading the
+debounce's GDS, so it took the debounce's drawn extent for the core's,
+shifted the core up by 0.58 um and ran the debounce's pin wires west
+across the debounce. The flat extraction of that macro for LVS merged the
+debounce's supply rails, and Magic's ext2spice ran for 12 minutes until the
+run was stopped. The script now reads the core's extent right after writing
+cotap_core, and the macro's DRC, LVS and LEF pass in 10 s.
+
 2 Accuracy budget
 =================
 
@@ -929,10 +966,10 @@ CI run of commit 750b7c4, on the extracted blocks.
 
 C in range B holds the 0.671 pF compensation beside the fixed section, and
 c_pad the pad cell's extracted wiring (1.28). The
-largest error is in range B untouched at every corner, where the routing
-estimates of the top netlist (20 fF on top, 10 fF on pad) are left out of
-the block runs, so a slip in them reaches the comparison and not the
-parameters.
+largest error is in range B untouched at every corner. The whole-circuit
+runs simulate cotap_core extracted, and its routes between the blocks
+(section 9) are left out of the block runs, so a slip in them reaches the
+comparison and not the parameters.
 
 8 Simulator options
 ===================
@@ -969,3 +1006,126 @@ each option.
        bridges and d_cosim), the value that the option line gives already,
        so both views of the whole circuit run at the same options. The
        bridges keep their default delays of 1 ns.
+
+9 Macro
+=======
+
+layout/cotap.tcl draws two cells with straight wires on named layers.
+cotap_core places the six drawn blocks. The clock generator runs along the
+bottom under a channel of eleven Metal4 tracks at 0.6 um pitch, with the
+phase lines rising on Metal5 columns from it and dropping on Metal5 columns
+to the pump. The comparator sits on the channel and the bank over it. The
+pump fills the pocket that the bank leaves below its compensation MIM, so
+top runs 19 um on Metal4 from the pump to the bank's first top bus and drops
+on Metal5 to the comparator's input, away from the phase corridor west of
+the comparator. Both level-ups and the level-down sit under the
+comparator's vth MIMs, whose bottom plate is vss, and the vdd and vss
+trunks run on Metal2 along the west edge. cotap places cotap_core and the
+debounce's GDS from the flow, turned so that its pins face the east edge,
+joins clk, range_a, raw, vddd and vss, and labels every pin at the edge.
+The script reads each block's pins from its own coordinates and checks
+nothing of its own. The macro's DRC, LVS and LEF are those of
+signoff/cotap_macro.toml.
+
+The table below gives the split of the macro's area. Every figure is
+signoff's area of that cell (CELL.area_um2) from `signoff run` of its
+configuration on the current commit. The shifters lie under the
+comparator's MIMs, so the blocks add up to more than the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - cotap (macro)
+     - 29,668 um2
+   * - cotap_capbank
+     - 14,106 um2
+   * - cotap_comparator
+     - 6,628 um2
+   * - cotap_clockgen
+     - 3,223 um2
+   * - cotap_debounce (40 um block)
+     - 1,600 um2
+   * - cotap_levelup, two
+     - 1,214 um2
+   * - cotap_leveldown
+     - 386 um2
+   * - cotap_pump
+     - 264 um2
+
+The bank was 37,526 um2, two thirds of it full-size dummy units. It now
+holds its eight units in two rows of four inside a ring of dummy strips 2.4
+um wide, cut to the units' edges, so every unit sees the same MIM edge at
+the same gap on each side. The table below gives its bench figures at tt
+(capbank_block of signoff/cotap_capbank.toml) before and after, and after
+the compensation was resized as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - C, range A
+     - C, range B
+     - Ratio
+   * - 6 x 4 units with full dummies
+     - 10.7685 pF
+     - 3.20301 pF
+     - 3.36201
+   * - 2 x 4 units in a dummy ring
+     - 10.7249 pF
+     - 3.19205 pF
+     - 3.35988
+   * - compensation 21.0 um
+     - 10.7186 pF
+     - 3.1857 pF
+     - 3.36458
+
+The routes of cotap_core carry 3.2 fF on pad and 6.9 fF on top, the
+capacitance of each net in `signoff extract signoff/cotap.toml cotap_core`
+less that of the blocks' own extractions, against the 10 fF and 20 fF that
+the top netlist estimated. The compensation balances the pad side alone (a
+parasitic on top cancels from the untouched Vx), so its MIM went from
+21.1 um (0.671 pF) to 21.0 um (0.664 pF), 6.3 fF less for the 6.8 fF less
+on pad.
+
+The debounce runs through the stock flow on a 40 um die with a Metal2 and
+Metal3 ring of its own, its five signal pins on Metal3 at the west edge.
+Its 25 cells fill 44% of the 31.2 um by 30.24 um core.
+
+The kit's antenna deck ran once on the macro's GDS, flat and on one thread,
+and reported no violation in any of its 31 rule categories (3.6 s). The
+rules bench reads the macro's GDS beside the six blocks and found no LU.b
+or wide-line spacing violation in it, with every N+ area within 8.87 um of
+a substrate tie.
+
+The three planted faults of the drawing are patches of layout/cotap.tcl
+or of a file that stays simulated, each with its build. The table below
+gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it plants
+     - Caught by
+   * - bottom_plate_swap
+     - the pump's p1d and lift columns (and p1db and liftb) drop to each
+       other's tracks in the phase channel
+     - duty_decisions_typical (4 of 5 decisions at tt)
+   * - pad_wiring_twice
+     - the pad cell's wiring twice in the whole-circuit benches, 0.43 pF
+       more on pad than the model's block runs take. No drawn slip of that
+       size is plausible in the core, whose routes carry a few fF against
+       the 0.18 pF that the 3% limit needs in range B
+     - model_vx_agreement_typical (6.72% at tt)
+   * - macro_clk_range_crossed
+     - the core's clk and range_a drop onto each other's debounce pins
+     - the macro's lvs
+
+The block scripts and the top script source layout/helpers.tcl for the
+helpers that they repeated (a device from the kit's generator, a rectangle,
+a via or contact stack, a tie, a label that is a port, a terminal). The
+level-up and level-down scripts still share their two-domain floor plan,
+about 110 lines, which is no helper.
+

@@ -37,6 +37,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 # The kit's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+# The tree keeps buf_4, as the 150 um route chose it. With the buf_1 that the
+# small block gets by default, debounce_block stopped at a falling clk edge
+# at slow_cold with 50 ns clock edges (design notes 1.36).
+export CTS_BUF_LIST       = sg13g2_buf_4
 
 # -----------------------------------------------------------------------------
 # Routing and finish

@@ -19,7 +19,7 @@ Xdebounce clk rst_n range_a raw touch vddd vss cotap_debounce_rtl
 * bridges read the buffered levels and drive touch through the output buffer.
 .subckt cotap_debounce_rtl clk rst_n range_a raw touch vddd vss
 
-Xclk_in   clk_buf   clk     vddd vss sg13g2_buf_1
+Xclk_in   clk_buf   clk     vddd vss sg13g2_buf_4
 Xrst_in   rst_buf   rst_n   vddd vss sg13g2_buf_1
 Xrange_in range_buf range_a vddd vss sg13g2_buf_1
 Xraw_in   raw_buf   raw     vddd vss sg13g2_buf_1
