@@ -55,8 +55,8 @@ $(COSIM): rtl/cotap_debounce.sv benches/top/debounce_cosim.v
 	@mkdir -p build/cosim
 	iverilog -g2012 -s debounce_cosim -o $@ benches/top/debounce_cosim.v rtl/cotap_debounce.sv
 
-# pictures of the drawn blocks
-PICTURES := $(patsubst build/layout/%.gds,build/doc/%.png,$(LAYOUTS))
+# pictures of the drawn blocks and the macro
+PICTURES := $(patsubst build/layout/%.gds,build/doc/%.png,$(LAYOUTS) $(MACRO))
 
 pictures: $(PICTURES)
 

@@ -17,8 +17,9 @@ the findings that the drawn clock generator and level shifters came with;
 M-5 is covered in part, and M-8 is still open. A review of the drawn leaf
 blocks measured CI's cost and the debounce's share of it (M-11 to M-14),
 and a reading of the revised plan against the project added P-1 to P-5.
-The mixed-level benches cover M-11 and P-1 to P-4. M-12 to M-14 and P-5
-come with the drawn macro, which is not built yet.
+The mixed-level benches cover M-11 and P-1 to P-4, and the drawn macro
+covers M-12, M-14 and P-5. M-13 is covered by the datasheet's runs on the
+extracted core (design notes, section 9).
 
 2 Findings
 ==========
@@ -295,7 +296,9 @@ that covers it. A run that comes with a part not built yet is named as such.
      - The analog core is its own netlist, spice/cotap_core.spice, which
        both views instantiate, and both patches apply to it.
      - bottom_plate_swap (routed view, top_duty) and pad_wire_picofarads
-       (RTL view, model bench) caught in the faults group.
+       (RTL view, model bench) caught in the faults group. With the core
+       drawn, bottom_plate_swap patches the drawing and pad_wiring_twice
+       the benches' pad wiring (design notes, section 9).
    * - P-4
      - The budget allowed too much CPU.
      - serious
@@ -308,23 +311,34 @@ that covers it. A run that comes with a part not built yet is named as such.
      - serious
      - The macro is drawn as cotap_core, listed in the benches, and cotap,
        signed off by its own configuration.
-     - Not built yet.
+     - signoff/cotap.toml lists cotap_core with its layout, and
+       signoff/cotap_macro.toml signs off cotap with DRC, LVS, LEF and the
+       rows macro_decisions and macro_touch on the macro extracted whole.
+       The CPU times are in the design notes, section 4.
    * - M-13
      - The datasheet's curves and VR tables come from netlists before the
        pad wiring and the drawn clock generator.
      - minor
      - Take them again on the extracted core.
-     - Not built yet.
+     - `make datasheet` and the VR runs on the extracted core, named beside
+       each curve and table of the datasheet.
    * - M-14
      - The layout scripts repeat the same helpers, about 200 lines between
        the two level shifters.
      - minor
      - One file of shared helpers that every script sources.
-     - Not built yet.
+     - layout/helpers.tcl, sourced by the six block scripts and the top
+       script. Each block's GDS stayed the same in a flattened XOR of every
+       layer, and `duplicates` on layout/ lists only the shifters' shared
+       floor plan (design notes, section 9).
    * - P-5
      - The compensation MIM and the datasheet's route limit rest on the
        estimates of 10 fF on pad and 20 fF on top.
      - serious
      - Draw both nets short and resize the compensation on their extracted
        capacitance.
-     - Not built yet.
+     - pad carries 3.2 fF and top 6.9 fF of drawn route, and the
+       compensation went from 0.671 pF to 0.664 pF (design notes, section
+       9). separation_b at every corner in the sign-off run on the
+       extracted core, and the datasheet's route limit from top_b at
+       fast_hot on it.
