@@ -111,7 +111,7 @@ open_cell cotap_core
 # -----------------------------------------------------------------------------
 # The clock generator runs along the bottom under a channel of phase
 # tracks. The comparator sits on the channel with the bank over it, and the
-# pump fills the pocket that the bank leaves west of its compensation MIM,
+# pump fills the pocket that the bank leaves below its compensation MIM,
 # so top, bot and sec reach the bank in a few um. The phase lines drop from
 # the pump to the channel in a corridor west of the comparator. The vddd
 # blocks sit under the comparator's vth MIMs, whose vss bottom plate
