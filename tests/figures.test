@@ -233,6 +233,18 @@ test duty-short-run {a duty run that ended before 5.65T fails} -body {
     figures::touch [table {time raw vddd touch} $rows] $figures::duty_flag
 } -returnCodes error -match glob -result {time * lies outside the table}
 
+# The macro's bench probes its pins alone, so its table has no top column.
+test duty-macro {known answer: the macro's table of raw, vddd and touch} -body {
+    lassign [run_script macro_right.dat top.dat duty] status output
+    list $status [regexp -line {^raw_right = 5$} $output] \
+        [regexp -line {^touch_right = 2$} $output]
+} -result {0 1 1}
+
+test duty-macro-no-touch {a macro table without touch fails and prints no flag} -body {
+    lassign [run_script macro_no_touch.dat top.dat duty] status output
+    list $status [regexp -line {^touch_right = } $output]
+} -result {1 0}
+
 # -----------------------------------------------------------------------------
 # Debounce bench: set, clear and restart after a range change
 # -----------------------------------------------------------------------------
