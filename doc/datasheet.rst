@@ -99,11 +99,12 @@ The table below lists the pins of the top cell cotap.
      - vddd
      - debounced touch flag, 1 = touched
 
-The touch output and rst_n belong to the debounce, whose routed netlist is
-in the top cell beside the analog core. The whole-circuit runs whose
-question is analog take the debounce's RTL in Icarus behind the same kit
-cells on its pins, and those on the debounce's own transistors (the power,
-the 40% clock and the logic supply off) take the routed netlist.
+The touch output and rst_n belong to the debounce, whose routed layout and
+netlist are in the top cell beside the analog core (section 11.2). The
+whole-circuit runs whose question is analog take the debounce's RTL in
+Icarus behind the same kit cells on its pins, and those on the debounce's
+own transistors (the power, the 40% clock and the logic supply off) take the
+routed netlist.
 
 3 Operating conditions
 ======================
@@ -190,23 +191,29 @@ section 4 hold. VR, VTH and the clock are supplied from outside the IP.
 
 The pad pin must sit on the kit's analog pad cell (sg13g2_IOPadAnalog),
 with the panel joined at its bond pad. The bank holds a compensation MIM of
-0.671 pF beside its fixed section, which matches the capacitance that the
-pad side takes in the share phase: the pad cell's ESD devices (0.2 to
-0.27 pF over the swing), its pad metal and wiring (0.421 pF on the bond pad
-and 0.010 pF on the core side, from a Magic extraction of the kit's layout
-by `make padcell`), the switch junctions on pad and the 10 fF of routing
-that the top cell estimates. Any capacitance from the pad cell to the pin
-beyond these is left uncompensated. It lowers the untouched Vx and the
-separation, and range B at fast_hot has the least margin. From the
-figures of top_b at fast_hot (separation 0.411 V, untouched error -5.03%,
-`signoff run signoff/cotap.toml`) and the charge balance of section 12, a
-further 0.095 pF takes the separation to its limit of 0.40 V, and 0.18 pF
-takes the untouched error to -8%. The route from the pad cell to the pin
-must therefore add less than 0.09 pF. These two figures are arithmetic on
-the sign-off figures, not a simulation.
+0.664 pF (21.0 um square) beside its fixed section, which matches the
+capacitance that the pad side takes in the share phase: the pad cell's ESD
+devices (0.2 to 0.27 pF over the swing), its pad metal and wiring
+(0.421 pF on the bond pad and 0.010 pF on the core side, from a Magic
+extraction of the kit's layout by `make padcell`), the switch junctions on
+pad and the pad route that the core draws, which carries 3.2 fF in the
+core's extraction. Any capacitance from the pad cell to the pin beyond
+these is left uncompensated. It lowers the untouched Vx and the separation,
+and range B at fast_hot has the least margin.
+
+top_b at fast_hot on the extracted core of commit 190e891 (`signoff sim
+signoff/cotap.toml top_b --corner fast_hot`) gives a separation of
+0.412 V and an untouched error of -5.21%. By the charge balance of section
+12, a capacitance added on the pad side scales each Vx by D/(D + dP), where
+D = C + c_top + c_pad + Cp is 6.118 pF untouched and 8.618 pF touched in
+range B at fast_hot (model bench of the same commit). A further 0.107 pF
+then takes the separation to its limit of 0.40 V, and 0.186 pF takes the
+untouched error to -8%. The route from the pad cell to the pin must
+therefore add less than 0.10 pF. These two figures are arithmetic on the
+simulated figures, not a simulation.
 
 With a compensated pad capacitance P the separation is VR C / (3C + 2P),
-about 0.42 V in range B with P near 0.67 pF, so the stretch separation of
+about 0.42 V in range B with P near 0.66 pF, so the stretch separation of
 0.45 V is out of reach in range B with this pad cell, while range A keeps
 about 0.48 V.
 
@@ -247,12 +254,17 @@ them.
 Each whole-circuit run takes ten judged decisions with the electrode stepped
 from untouched to touched and back. Vx is read 100 ns before the rising clock
 edge, and the untouched error is taken against 2 VR C/(C + Cp) with the
-nominal C. The table below gives the figures of `signoff run
-signoff/cotap.toml` in the CI run of commit 750b7c4, which simulates the
-extracted pump, capacitor bank, comparator, clock generator and level
-shifters, the routed debounce as kit standard cells, the kit's pad cell with
-its extracted wiring (section 3.3) and the estimated routing between the
-blocks.
+nominal C. The table below gives the figures of runs of single benches on
+commit 190e891, one run folder a run, which simulate the analog core
+extracted whole from its drawn layout (cotap_core, with the wiring between
+the blocks) and the kit's pad cell with its extracted wiring (section 3.3).
+Range A comes from top_a of `make datasheet`, and range B, the range
+changes and the logic supply off from `signoff sim -j 1 signoff/cotap.toml
+BENCH --corner CORNER` with top_b, top_range and vddd_off. top_a, top_b and
+top_range take the debounce's RTL in Icarus behind kit cells on its pins,
+and vddd_off and the power runs take the routed debounce as kit standard
+cells. No whole `signoff run signoff/cotap.toml` was made for these
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -277,63 +289,63 @@ blocks.
      -
    * - Vx untouched, range A
      -
-     - 1.504
-     - 1.574
-     - 1.428
+     - 1.501
+     - 1.572
+     - 1.424
      - V
    * - Vx touched, range A
      -
-     - 1.028
-     - 1.092
-     - 0.960
+     - 1.025
+     - 1.089
+     - 0.957
      - V
    * - Vx untouched, range B
      -
-     - 1.499
-     - 1.568
-     - 1.425
+     - 1.497
+     - 1.567
+     - 1.422
      - V
    * - Vx touched, range B
      -
-     - 1.081
-     - 1.146
-     - 1.013
+     - 1.078
+     - 1.143
+     - 1.010
      - V
    * - Vx separation, range A
      - at least 0.40
-     - 0.476
-     - 0.482
+     - 0.477
+     - 0.483
      - 0.468
      - V
    * - Vx separation, range B
      - at least 0.40
-     - 0.418
-     - 0.422
-     - 0.411
+     - 0.419
+     - 0.424
+     - 0.412
      - V
    * - untouched Vx error, range A
      - within 8
-     - +0.28
-     - +4.94
-     - -4.82
+     - +0.09
+     - +4.78
+     - -5.05
      - %
    * - untouched Vx error, range B
      - within 8
-     - -0.06
-     - +4.56
-     - -5.03
+     - -0.20
+     - +4.47
+     - -5.21
      - %
    * - lowest voltage of the shared node, range A
      - at least -0.3
-     - 0.678
-     - 0.720
-     - 0.641
+     - 0.655
+     - 0.702
+     - 0.614
      - V
    * - lowest voltage of the shared node, range B
      - at least -0.3
-     - 0.721
-     - 0.760
-     - 0.687
+     - 0.684
+     - 0.727
+     - 0.647
      - V
    * - comparator offset, mean -+ 3 sigma of 30 samples
      - within 30
@@ -345,13 +357,13 @@ blocks.
      - at most 4.5 at tt
      - 2.69
      - 2.65
-     - 3.14
+     - 3.10
      - uW
    * - total power, range B, touched
      - at most 2.5 at fast_hot (stretch)
-     - 1.20
+     - 1.21
      - 1.08
-     - 1.75
+     - 1.71
      - uW
    * - debounced flag checks at 5.5T and 11.5T, ranges A and B
      - 4 of 4
@@ -367,17 +379,16 @@ blocks.
      -
    * - vdd current with vddd at 0 V
      - at most 1000
-     - 0.10
+     - 0.09
      - 0.03
-     - 5.6
+     - 5.5
      - nA
 
-The offset at tt comes from the 30 fixed-seed mismatch samples of the
-sign-off run, and those at slow_cold and fast_hot from `make offset`
-(section 9.1) on the same netlist. The power
-rows come from the power runs of section 7. The Vx separation meets the
-stretch limit of 0.45 V at every corner in range A and misses it in range B
-(section 3.3).
+The offset at tt comes from the 30 fixed-seed mismatch samples of the offset
+bench in `make datasheet`, and those at slow_cold and fast_hot from `make
+offset` (section 9.1), both on commit 190e891. The power rows come from the
+power runs of section 7. The Vx separation meets the stretch limit of
+0.45 V at every corner in range A and misses it in range B (section 3.3).
 
 5 Transfer curve and touch threshold
 ====================================
@@ -392,20 +403,16 @@ points check it in between.
 
 .. figure:: datasheet_transfer.png
 
-   Vx against Cp. Points: `make sweep`, extracted core. Lines: the model
-   (model_curve in Icarus), parameters of the model bench at each corner.
-   Both on the netlist of commit 15cdfaa, with the 0.24 pF compensation and
-   the pad cell without its wiring; the figure was not drawn again, and the
-   thresholds in the table below come from the sweep of commit 750b7c4.
+   Vx against Cp. Points: `make sweep` (48 runs), extracted core. Lines:
+   the model (model_curve in Icarus), parameters of the model bench at each
+   corner. Both from `make datasheet` on commit 190e891.
 
 The touch threshold is the electrode capacitance at which Vx crosses VTH,
 interpolated between the two sweep points around it, where the decision
 flips as well. Vx equals VTH at Cp = 1.4 C + 0.4 P, where P is the
 compensated pad capacitance of section 3.3, so the design value is 14.27 pF
 in range A and 3.77 pF in range B. The table below gives the threshold from
-`make sweep` on the netlist of commit 750b7c4 (extracted blocks, routed
-debounce), which the sweep of commit 5657b8a (extracted blocks, debounce
-RTL) gave again to the digits below.
+the same `make sweep` on commit 190e891 (extracted core, debounce RTL).
 
 .. list-table::
    :header-rows: 1
@@ -416,19 +423,19 @@ RTL) gave again to the digits below.
      - fast_hot
      - Design
    * - A (C = 10 pF)
-     - 14.43 pF
-     - 16.00 pF
-     - 12.96 pF
+     - 14.37 pF
+     - 15.93 pF
+     - 12.88 pF
      - 14.27 pF
    * - B (C = 2.5 pF)
-     - 3.79 pF
-     - 4.27 pF
-     - 3.37 pF
+     - 3.77 pF
+     - 4.25 pF
+     - 3.36 pF
      - 3.77 pF
 
 The spread follows the MIM corners, since VTH is a fixed voltage and Vx
 scales with C against the electrode. An electrode must therefore rise by more
-than 60% (range A) or 71% (range B) of C above its untouched value to be
+than 59.3% (range A) or 70.1% (range B) of C above its untouched value to be
 called touched at every corner.
 
 6 Timing
@@ -437,15 +444,16 @@ called touched at every corner.
 Each clock period T of 30.52 us holds one precharge (clk high) and one share
 phase (clk low). The rising clock edge raises the comparator strobe, and the
 share switches open only after the comparator has resolved and returned to
-reset. The table below gives the timing at each corner, from the CI run of
-commit 750b7c4. The dead times come from the clockgen_dead bench of
-signoff/cotap_clockgen.toml and the strobe figures from the clockgen bench
-of signoff/cotap.toml, both on the extracted clock generator and level-up.
-The resolve time comes from the resolve bench of
-signoff/cotap_comparator.toml at 50 mV of overdrive (extracted comparator).
-Raw valid is the delay from the middle of the clock edge to raw at half of
-vddd, at the first touched (2T) and first untouched (8T) decision of top_a
-of the same sign-off run (extracted blocks).
+reset. The table below gives the timing at each corner from the runs of
+`make datasheet` on commit 190e891. The dead times and the strobe figures
+come from the clockgen bench of signoff/cotap.toml on the extracted clock
+generator and level-up. The resolve time comes from the resolve bench
+(benches/blocks/comparator_resolve.sp, the same deck as in
+signoff/cotap_comparator.toml) at 50 mV of overdrive on the extracted
+comparator. Raw valid is the delay
+from the middle of the clock edge to raw at half of vddd, at the first
+touched (2T) and first untouched (8T) decision of top_a on the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -482,15 +490,15 @@ of the same sign-off run (extracted blocks).
      - ns
    * - comparator resolve at 50 mV
      - at most 20
-     - 8.76
+     - 8.77
      - 9.71
-     - 8.33
+     - 8.34
      - ns
    * - raw valid after the rising clk edge, later of rise and fall
      - at most 200
-     - 10.49
-     - 12.41
-     - 9.54
+     - 10.64
+     - 12.59
+     - 9.71
      - ns
 
 The figure below shows the shared node, raw and touch over the top_a run at
@@ -501,10 +509,9 @@ falls at the 11.5T sample, four decisions after each step of the electrode.
 
 .. figure:: datasheet_timing.png
 
-   top node, raw and touch against time in clock periods, top_a at tt,
-   extracted core with the routed debounce and the schematic clock
-   generator and level shifters (the netlist of commit 15cdfaa; the figure
-   was not drawn again). The shaded band is the touch.
+   top node, raw and touch against time in clock periods, top_a at tt from
+   `make datasheet` on commit 190e891, extracted core with the debounce's
+   RTL. The shaded band is the touch.
 
 7 Power
 =======
@@ -512,9 +519,11 @@ falls at the 11.5T sample, four decisions after each step of the electrode.
 The VR source delivers 2C (2VR - Vx) of charge each period, which is most of
 the power in range A. The table below gives the power of every supply with
 the electrode touched throughout, over periods 2 to 4 of power_a and power_b
-(`signoff sim signoff/cotap.toml power_a power_b --corner CORNER` on the
-netlist of commit 750b7c4, extracted blocks). The limit of 4.5 uW holds
-range A at tt, and the stretch limit of 2.5 uW range B at fast_hot.
+(`make datasheet` on commit 190e891, which runs `signoff sim -j 1
+signoff/cotap.toml power_a --corner CORNER` and the same for power_b). The
+runs simulate the extracted core with the routed debounce as kit standard
+cells. The limit of 4.5 uW holds range A at tt, and the stretch limit of
+2.5 uW range B at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -528,62 +537,62 @@ range A at tt, and the stretch limit of 2.5 uW range B at fast_hot.
      - Total
    * - tt
      - A
-     - 0.561
-     - 0.019
-     - 2.109
+     - 0.580
+     - 0.016
+     - 2.093
      - 0.000
-     - 2.689
+     - 2.688
    * - tt
      - B
-     - 0.556
-     - 0.020
-     - 0.628
+     - 0.580
+     - 0.016
+     - 0.616
      - 0.000
-     - 1.204
+     - 1.212
    * - slow_cold
      - A
-     - 0.400
-     - 0.010
-     - 2.240
+     - 0.416
+     - 0.008
+     - 2.224
      - 0.000
-     - 2.650
+     - 2.648
    * - slow_cold
      - B
-     - 0.401
-     - 0.010
-     - 0.665
+     - 0.417
+     - 0.008
+     - 0.653
      - 0.000
-     - 1.076
+     - 1.077
    * - fast_hot
      - A
-     - 0.788
-     - 0.387
-     - 1.968
+     - 0.808
+     - 0.339
+     - 1.952
      - 0.000
-     - 3.144
+     - 3.099
    * - fast_hot
      - B
-     - 0.781
-     - 0.378
-     - 0.588
+     - 0.808
+     - 0.326
+     - 0.576
      - 0.000
-     - 1.748
+     - 1.710
 
 All figures are in uW. Of the vdd share, the drawn clock generator takes
 0.52 uW at tt, against 0.33 uW as a schematic, from the 0.25 pF of its own
-wiring (clockgen bench of the same sign-off run, extracted clock generator
-and level-up). The
-larger compensation MIM of section 3.3 adds about 4% to the vr share. The vddd
-share at fast_hot is almost all leakage of the debounce's standard cells,
-since power_a drew 0.016 uW and power_b 0.013 uW from vddd there before the
-debounce was placed in the top cell. The power runs reset the debounce in
-the first precharge.
+wiring (clockgen bench of the same `make datasheet`, extracted clock
+generator and level-up). The wiring between the blocks in the drawn core
+raises the vdd share at tt from 0.561 uW, with the estimated routing of
+commit 750b7c4, to 0.580 uW. The larger compensation MIM of section 3.3
+adds about 4% to the vr share. The vddd share at fast_hot is almost all
+leakage of the debounce's standard cells, since power_a drew 0.016 uW and
+power_b 0.013 uW from vddd there before the debounce was placed in the top
+cell. The power runs reset the debounce in the first precharge.
 
 .. figure:: datasheet_power.png
 
-   Power by supply, touched, power_a and power_b at each corner, extracted
-   core with the schematic clock generator and level shifters (the netlist
-   of commit 15cdfaa; the figure was not drawn again).
+   Power by supply, touched, power_a and power_b at each corner from `make
+   datasheet` on commit 190e891, extracted core with the routed debounce.
 
 8 VR input
 ==========
@@ -600,11 +609,12 @@ takes the most charge.
 
 At the start of the share phase the electrode pulls the top plate of C from
 VR towards ground through the panel's 1 kOhm, and C carries its bottom plate
-down with it. The vr pin holds only about 20 fF of wiring and the switches'
-junctions on chip, so when VR cannot lift the bottom plate as fast as the
-top plate falls, vr and the shared node go below ground and forward-bias the
-n+ junctions of the pump switches to the substrate. A low source resistance
-or a decoupling capacitor beside the pin supplies that charge.
+down with it. The vr pin holds only about 11 fF of wiring (the core's
+extraction) and the switches' junctions on chip, so when VR cannot lift the
+bottom plate as fast as the top plate falls, vr and the shared node go below
+ground and forward-bias the n+ junctions of the pump switches to the
+substrate. A low source resistance or a decoupling capacitor beside the pin
+supplies that charge.
 
 8.1 Current
 -----------
@@ -614,13 +624,10 @@ source over the second period of the VR bench, touched throughout that
 period, with VR through 1 kOhm and no decoupling (`signoff sim
 signoff/cotap.toml top_vr --corner CORNER --at vr_source=1k --at
 vr_decoupling=0`, and top_vr_b of benches/top/vr.toml for range B). The runs
-simulate the whole circuit with the extracted pump, capacitor bank and
-comparator and the schematic clock generator and level shifters, on the
-netlist before the pad cell's wiring and the drawn clock generator and level
-shifters came in (runs/vr_interface.md). The sign-off run's figures of the
-VR bench at the stated limit are in README.md. The charge lies above 2C (2VR - Vx) because of
-the bank's corner and the top-plate parasitics, and it follows the MIM
-corners.
+simulate the whole circuit of commit 190e891 with the extracted core and
+are recorded in the VR interface runs on the extracted core. The charge
+lies above 2C (2VR - Vx) because of the bank's corner and the top-plate
+parasitics, and it follows the MIM corners.
 
 .. list-table::
    :header-rows: 1
@@ -631,34 +638,34 @@ corners.
      - fast_hot
      - Unit
    * - charge per period, range A touched
-     - 41.4
-     - 44.0
-     - 38.7
+     - 42.6
+     - 45.2
+     - 39.7
      - pC
    * - average current, range A touched
-     - 1.358
-     - 1.443
-     - 1.267
+     - 1.395
+     - 1.482
+     - 1.301
      - uA
    * - peak current, range A, 1 kOhm, no decoupling
-     - 612
-     - 570
-     - 637
+     - 528
+     - 484
+     - 558
      - uA
    * - charge per period, range B touched
-     - 11.4
-     - 12.0
-     - 10.6
+     - 12.5
+     - 13.3
+     - 11.7
      - pC
    * - average current, range B touched
-     - 0.372
-     - 0.395
-     - 0.348
+     - 0.410
+     - 0.435
+     - 0.384
      - uA
    * - peak current, range B, 1 kOhm, no decoupling
-     - 611
-     - 569
-     - 636
+     - 525
+     - 481
+     - 555
      - uA
 
 The peak is the largest current of the source over the period. It is set by
@@ -670,13 +677,14 @@ takes the peak from the source.
 ------------------------------------
 
 VR must come through at most 5 kOhm with no decoupling, or through at most
-10 kOhm with at least 2.2 pF from vr to vss beside the pin. Both keep vr and
-the shared node above ground at every corner, and every row of section 4
-holds. The table below gives the figures of the VR bench in range A touched
-(`signoff sim signoff/cotap.toml top_vr --corner CORNER --at vr_source=RS
---at vr_decoupling=CDEC`), from the same schematic-level whole circuit with
-the extracted pump, bank and comparator. The decoupling is a plain
-capacitor.
+10 kOhm with at least 2.2 pF from vr to vss beside the pin. With either,
+every row of section 4 holds and both vr and the shared node stay above the
+bound of -0.3 V at every corner. The shared node also stays above ground,
+and so does vr except at 5 kOhm with no decoupling at fast_hot, where it
+reaches -0.003 V. The table below gives the figures of the VR bench in
+range A touched (`signoff sim signoff/cotap.toml top_vr --corner CORNER
+--at vr_source=RS --at vr_decoupling=CDEC`), from the same whole circuit
+with the extracted core. The decoupling is a plain capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -688,47 +696,63 @@ capacitor.
      - slow_cold
      - fast_hot
      - Unit
+   * - 3 kOhm
+     - none
+     - lowest voltage of vr
+     - 0.427
+     - 0.482
+     - 0.374
+     - V
+   * - 3 kOhm
+     - none
+     - lowest voltage of the shared node
+     - 0.275
+     - 0.321
+     - 0.235
+     - V
    * - 5 kOhm
      - none
      - lowest voltage of vr
+     - 0.033
+     - 0.114
+     - -0.003
+     - V
+   * - 5 kOhm
+     - none
+     - lowest voltage of the shared node
+     - 0.067
      - 0.094
-     - 0.161
-     - 0.066
-     - V
-   * - 5 kOhm
-     - none
-     - lowest voltage of the shared node
-     - 0.098
-     - 0.122
-     - 0.065
+     - 0.033
      - V
    * - 10 kOhm
      - 2.2 pF
      - lowest voltage of vr
-     - 0.055
-     - 0.041
-     - 0.074
+     - 0.030
+     - 0.014
+     - 0.049
      - V
    * - 10 kOhm
      - 2.2 pF
      - lowest voltage of the shared node
-     - 0.191
-     - 0.192
-     - 0.182
+     - 0.179
+     - 0.181
+     - 0.170
      - V
 
 In all of these runs the three judged decisions were right, and Vx was the
 same as with 1 kOhm and no decoupling to 0.1 mV, so the separation and the
 untouched error are those of section 4. At 7 kOhm with no decoupling the
-rows still held, but vr fell to -0.19 V at fast_hot. At 10 kOhm with no
-decoupling vr fell to -0.44 V and the shared node to -0.13 V at tt, which
+rows still held, but vr fell to -0.255 V at fast_hot. At 10 kOhm with no
+decoupling vr fell to -0.493 V and the shared node to -0.154 V at tt, which
 fails the row on vr. top_vr of signoff/cotap.toml holds the stated limit of
-10 kOhm and 2.2 pF at every corner.
+10 kOhm and 2.2 pF at every corner. On the netlist before the drawn core,
+vr stayed above ground at 5 kOhm at every corner (0.066 V at fast_hot), and
+the margin at that value is now gone at fast_hot.
 
 Between the steps, vr recovers with the time constant of the source
 resistance and the decoupling plus C, which must be short against the half
 period of 15 us for Vx to settle. A decoupling large enough to hold vr near
-its average instead leaves it 1.36 uA times the source resistance below the
+its average instead leaves it 1.40 uA times the source resistance below the
 source in range A touched: 14 mV at 10 kOhm, and 0.14 V (9% of VR) at
 100 kOhm, which alone exceeds the untouched error of 8%. These two figures
 are arithmetic on the average current, and no run was made at 100 kOhm.
@@ -752,37 +776,39 @@ currents of section 8.1. The regulator's own current is not included.
      - Total
    * - tt
      - A
-     - 1.358
-     - 4.48
-     - 4.84
+     - 1.395
+     - 4.60
+     - 5.20
    * - tt
      - B
-     - 0.372
-     - 1.23
-     - 1.59
+     - 0.410
+     - 1.35
+     - 1.95
    * - slow_cold
      - A
-     - 1.443
-     - 4.33
-     - 4.59
+     - 1.482
+     - 4.45
+     - 4.87
    * - slow_cold
      - B
-     - 0.395
-     - 1.18
-     - 1.44
+     - 0.435
+     - 1.30
+     - 1.73
    * - fast_hot
      - A
-     - 1.267
-     - 4.56
-     - 5.44
+     - 1.301
+     - 4.68
+     - 5.83
    * - fast_hot
      - B
-     - 0.348
-     - 1.25
-     - 2.12
+     - 0.384
+     - 1.38
+     - 2.52
 
 The current is in uA and the powers in uW. With VR from a regulator on vdd,
-range A exceeds the limit of 4.5 uW at tt, which is given with VR at 1.5 V.
+range A exceeds the limit of 4.5 uW at every corner, and range B at fast_hot
+exceeds the stretch limit of 2.5 uW. Both limits are given with VR at
+1.5 V.
 
 9 Comparator offset and noise
 =============================
@@ -793,9 +819,9 @@ range A exceeds the limit of 4.5 uW at tt, which is given with VR at 1.5 V.
 The IP has no trim. The offset is taken by bisection to 0.1 mV with vth
 fed through 1 kOhm, so kickback is included, from the 30 fixed-seed
 mismatch samples of the offset bench at every corner (`make offset`, which
-runs `signoff sim signoff/cotap.toml offset --corner CORNER --samples 30`,
-on the netlist of commit 750b7c4, extracted comparator). The table below
-gives the mean, the sigma and mean -+ 3 sigma against the limit of 30 mV.
+runs `signoff sim -j 1 signoff/cotap.toml offset --corner CORNER --samples
+30`, on commit 190e891, extracted comparator). The table below gives the
+mean, the sigma and mean -+ 3 sigma against the limit of 30 mV.
 
 .. list-table::
    :header-rows: 1
@@ -821,17 +847,18 @@ The figure below gives the samples at tt.
 
 .. figure:: datasheet_offset.png
 
-   Offset of 30 mismatch samples at tt, offset bench, extracted comparator
-   (the netlist of commit 15cdfaa; the figure was not drawn again).
+   Offset of 30 mismatch samples at tt, offset bench of `make datasheet` on
+   commit 190e891, extracted comparator.
 
 9.2 Noise of a decision
 -----------------------
 
 The noise figures of this section are an estimate, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise
-bench (`signoff sim benches/datasheet/datasheet.toml noise --corner CORNER`, extracted
-comparator) holds the strobe high at the operating point with both inputs at
-1.25 V, so the tail and the input pair conduct and the latch sits balanced.
+bench (`signoff sim -j 1 benches/datasheet/datasheet.toml noise --corner
+CORNER` in `make datasheet` on commit 190e891, extracted comparator) holds
+the strobe high at the operating point with both inputs at 1.25 V, so the
+tail and the input pair conduct and the latch sits balanced.
 It runs .noise from 1 Hz to the bandwidth 1/(2 Tint) that the integration
 time Tint sets, and refers the noise at the integrating nodes dinp and dinn
 to the input. Tint is taken from a transient of the same deck, from the
@@ -857,7 +884,7 @@ estimate.
      - 4.67
      - ns
    * - noise bandwidth 1/(2 Tint)
-     - 97.5
+     - 97.4
      - 79.9
      - 107.0
      - MHz
@@ -954,8 +981,9 @@ decision is at (k + 1)T, and touch can change no earlier than (k + 4)T + T/2.
 After a reset the range register starts in range B, so a reset released in
 range A also skips the first decision.
 
-The table below lists the figures of the debounce from the logic and flow
-benches.
+The table below lists the figures of the debounce from the logic bench
+(`signoff sim -j 1 signoff/cotap.toml logic`) and from the stock flow that
+`make layout` ran, both on commit 190e891.
 
 .. list-table::
    :header-rows: 1
@@ -966,7 +994,7 @@ benches.
      - Run
    * - failed checks of the self-checking bench around the model
      - 0
-     - 0 of 362
+     - 0 of 365
      - logic, Icarus
    * - outputs unknown after reset
      - 0
@@ -974,7 +1002,7 @@ benches.
      - logic, Icarus
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 94.50 ns
+     - 94.53 ns
      - flow, routed debounce
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
@@ -989,12 +1017,18 @@ The worst setup path is the 100 ns bound that the constraints put on the
 asynchronous inputs rst_n and range_a. The clocked paths run between the two
 clock edges, so they keep about 15 us of slack. The slacks come from the
 platform's Liberty of the stock flow (revision 0.1.3), one corner at a time.
-The routed debounce holds 25 standard cells and 3077 fill cells.
+The routed debounce holds 25 standard cells and 150 fill cells on a 40 um
+square, with a power ring of its own.
 
 11 Views delivered
 ==================
 
-The table below lists the views of the IP.
+11.1 Files
+----------
+
+The table below lists the views of the IP. The GDS, LEF and extracted
+netlists are built from the project's sources and are not kept in the
+repository.
 
 .. list-table::
    :header-rows: 1
@@ -1009,10 +1043,29 @@ The table below lists the views of the IP.
        simulation
      - benches/top/cotap_cosim.spice, image in build/cosim/
      - written by hand, image by `make cosim`
-   * - Magic layout scripts of the pump, capacitor bank and comparator
-     - layout/, GDS in build/layout/
-     - `make layout`
-   * - extracted netlists of the drawn blocks
+   * - Magic layout scripts of every analog block, of the analog core and of
+       the macro
+     - layout/
+     - written by hand
+   * - GDS of the macro cotap (analog core and routed debounce)
+     - build/layout/cotap.gds
+     - `make layout` (layout/cotap.tcl)
+   * - GDS of the analog core cotap_core
+     - build/layout/cotap_core.gds
+     - `make layout` (layout/cotap.tcl)
+   * - GDS of each analog block
+     - build/layout/CELL.gds
+     - `make layout` (layout/CELL.tcl)
+   * - LEF of the macro
+     - build/layout/cotap.lef
+     - `make layout` (layout/cotap.tcl)
+   * - extracted netlist of the analog core
+     - build/extracted/cotap_core.spice
+     - `signoff extract signoff/cotap.toml cotap_core`
+   * - extracted netlist of the macro
+     - build/extracted/cotap.spice
+     - `signoff extract signoff/cotap_macro.toml cotap`
+   * - extracted netlists of the analog blocks
      - build/extracted/CELL.spice
      - `signoff extract signoff/CELL.toml CELL`
    * - real-number model of the converter and comparator
@@ -1022,8 +1075,105 @@ The table below lists the views of the IP.
      - rtl/cotap_debounce.sv
      - written by hand
    * - routed debounce, as a SPICE subcircuit of kit standard cells
-     - spice/cotap_debounce.spice, routed database in build/flow/
+     - spice/cotap_debounce.spice
      - `make flow` (stock OpenROAD flow, flow/netlist.tcl)
+   * - routed debounce, database and GDS
+     - build/flow/results/ihp-sg13g2/cotap_debounce/base/ (6_final.odb,
+       6_final.gds)
+     - `make flow`, which `make layout` runs first when the GDS is missing
+
+11.2 Macro layout
+-----------------
+
+The macro cotap places the analog core and the routed debounce's GDS in one
+cell. Its LEF (build/layout/cotap.lef of commit 190e891) gives a size of
+172.45 um by 172.00 um, 29,661 um2. The GDS's bounding box is 172.45 um by
+172.04 um, 29,668 um2 (cotap.area_um2 of `signoff run
+signoff/cotap_macro.toml --only drc,lvs,lef`, which passed DRC, LVS and the
+LEF check). The thick-gate oxide that the GDS writer adds around the hv
+devices reaches 0.14 um below the LEF's lower edge, and the LEF's box
+reaches 0.10 um above the highest drawn shape.
+
+The table below gives the pins of the LEF, each with its layer, the edge
+that it leaves by and the centre of its end at that edge, in um from the
+lower-left corner of the LEF's size box. The five signal pins on the east
+edge end 0.40 um inside the boundary, whose east side is set by the end of
+the logic supply's 1 um strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - x (um)
+     - y (um)
+   * - vdd
+     - Metal2
+     - south
+     - 2.95
+     - 0.00
+   * - vss
+     - Metal2
+     - south
+     - 1.05
+     - 0.00
+   * - vddd
+     - Metal3
+     - east
+     - 172.45
+     - 38.92
+   * - vr
+     - Metal4
+     - west
+     - 0.00
+     - 100.45
+   * - vth
+     - Metal3
+     - west
+     - 0.00
+     - 72.22
+   * - pad
+     - Metal3
+     - west
+     - 0.00
+     - 102.75
+   * - clk
+     - Metal3
+     - east
+     - 172.05
+     - 9.76
+   * - range_a
+     - Metal3
+     - east
+     - 172.05
+     - 14.80
+   * - raw
+     - Metal3
+     - east
+     - 172.05
+     - 19.84
+   * - rst_n
+     - Metal3
+     - east
+     - 172.05
+     - 24.88
+   * - touch
+     - Metal3
+     - east
+     - 172.05
+     - 29.92
+
+The figure below shows the macro's drawn layers.
+
+.. figure:: cotap.png
+
+   The macro cotap of commit 190e891 (build/layout/cotap.gds from `make
+   layout`, drawn by layout/render.py). The capacitor bank fills the upper
+   half, with the compensation MIM and the pump in its west column. The
+   comparator lies under the bank, the level shifters under the
+   comparator's vth MIMs at its east end, and the clock generator along the
+   bottom. The routed debounce takes the south-east corner.
 
 12 Model
 ========
@@ -1036,9 +1186,9 @@ characterisation (the table at the end of this section).
 ::
 
     cotap_model #(
-        .c_a (10.337e-12), .c_b (2.7715e-12),
-        .c_top_a (0.0788e-12), .c_top_b (0.0405e-12), .c_pad (0.2601e-12),
-        .q_a (-11.30e-15), .q_b (-10.17e-15), .v_trip (-0.05e-3)
+        .c_a (10.719e-12), .c_b (3.1859e-12),
+        .c_top_a (0.0735e-12), .c_top_b (0.0400e-12), .c_pad (0.6908e-12),
+        .q_a (-11.19e-15), .q_b (-10.03e-15), .v_trip (-0.05e-3)
     ) readout (
         .vr (vr), .vth (vth), .cp (cp), .clk (clk), .range_a (range_a),
         .rst_n (rst_n), .vx (vx), .raw (raw), .touch (touch)
@@ -1093,8 +1243,10 @@ lists the parameters with their defaults.
 The model bench (`signoff sim signoff/cotap.toml model --corner CORNER --out
 DIR`) derives the parameters from block runs at the corner, writes them to
 DIR/spec/model/CORNER/cotap_model.params and compares the model's Vx with
-short whole-circuit runs in both ranges and both states. The table below
-gives its results in the sign-off run of the CI run of commit 750b7c4.
+short whole-circuit runs in both ranges and both states. Its block runs
+take the drawn pump, bank and comparator, each extracted alone, and its
+whole-circuit runs take the extracted core. The table below gives its results
+in `make datasheet` on commit 190e891 (build/datasheet/model_CORNER).
 
 .. list-table::
    :header-rows: 1
@@ -1106,19 +1258,19 @@ gives its results in the sign-off run of the CI run of commit 750b7c4.
      - fast_hot
    * - c_a (pF)
      -
-     - 10.769
-     - 11.828
-     - 9.709
+     - 10.719
+     - 11.777
+     - 9.659
    * - c_b (pF)
      -
-     - 3.203
-     - 3.518
-     - 2.888
+     - 3.186
+     - 3.500
+     - 2.872
    * - c_top_a, c_top_b (pF)
      -
-     - 0.080, 0.041
-     - 0.077, 0.039
-     - 0.101, 0.062
+     - 0.074, 0.040
+     - 0.071, 0.038
+     - 0.095, 0.061
    * - c_pad (pF)
      -
      - 0.691
@@ -1126,9 +1278,9 @@ gives its results in the sign-off run of the CI run of commit 750b7c4.
      - 0.686
    * - q_a, q_b (fC)
      -
-     - -11.3, -10.1
-     - -4.5, -3.5
-     - -5.1, -4.6
+     - -11.2, -10.0
+     - -4.4, -3.5
+     - -5.2, -4.6
    * - v_trip (mV)
      -
      - -0.05
@@ -1136,14 +1288,16 @@ gives its results in the sign-off run of the CI run of commit 750b7c4.
      - 0.74
    * - largest Vx error against the transistors (%)
      - at most 3
-     - 0.15
-     - 0.17
-     - 0.14
+     - 0.02
+     - 0.02
+     - 0.03
 
-c_b holds the 0.671 pF MIM that compensates the pad cell, and c_pad the
-pad cell's ESD devices and extracted wiring. The largest error
-falls in range B untouched at every corner, where the routing estimates of
-the top cell, which the block runs leave out, weigh most. The parameters
+c_b holds the 0.664 pF MIM that compensates the pad cell, and c_pad the
+pad cell's ESD devices and extracted wiring. The largest error falls in
+range B at every corner (touched at tt, untouched at slow_cold and
+fast_hot). The errors of 0.14% to 0.17% that the same bench gave on the
+netlist with estimated routing fell to these figures once the whole-circuit
+runs took the drawn core. The parameters
 describe the IP with the kit's analog pad cell on pad, since its capacitance
 is part of c_pad.
 
@@ -1155,8 +1309,10 @@ one --out folder a run, draws the curves with gnuplot and copies them to
 doc/. It installs gnuplot-nox from Debian when gnuplot is missing, and it
 fails when the model bench has written no parameters at any corner. The
 sweep comes from `make sweep`. A run is kept while its log stays in
-build/datasheet/, so removing the folder makes every run again. The table
-below lists the files.
+build/datasheet/, so removing the folder makes every run again. On commit
+190e891, `make -j 2 datasheet` with every run to make took 33 minutes of
+wall time and 70 minutes of CPU time, and `make offset` for the two other
+corners 6 minutes and 12 CPU minutes. The table below lists the files.
 
 .. list-table::
    :header-rows: 1
@@ -1171,6 +1327,10 @@ below lists the files.
      - power by supply at every corner
    * - doc/datasheet_offset.png
      - offset histogram of 30 samples
+   * - doc/cotap.png
+     - layout of the macro, drawn from build/layout/cotap.gds by
+       `$PYTHON_EXE layout/render.py build/layout/cotap.gds doc/cotap.png`
+       (not part of `make datasheet`)
    * - benches/datasheet/noise.sp, benches/datasheet/noise.tcl
      - noise bench and its estimate
    * - benches/datasheet/datasheet.toml
