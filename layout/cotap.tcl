@@ -119,7 +119,7 @@ open_cell cotap_core
 set comparator_y 33.3
 set bank_y       [expr {$comparator_y + 56.3}]
 
-put cotap_clockgen   xclockgen   11.65  0.0
+put cotap_clockgen   xclockgen   11.65  0.14
 put cotap_comparator xcomparator 25.0   $comparator_y
 put cotap_capbank    xbank        0.0   $bank_y
 put cotap_pump       xpump        5.25  [expr {$bank_y + 4.0}]
@@ -289,19 +289,19 @@ signal sec metal5 $px $collector
 # pad and vr leave west to their pins, vr on Metal4 between bot and top.
 lassign [at xpump 6.0 5.2] px py
 vias $px $py 2 3
-wire metal3 0.3 $px $py 0.0 $py
+rect metal3 0.0 [expr {$py - 0.15}] $px [expr {$py + 0.15}]
 pin pad metal3 0.0 [expr {$py - 0.15}] 0.3 [expr {$py + 0.15}]
 
 lassign [at xpump 11.4 2.9] px py
 vias $px $py 3 4
-wire metal4 0.3 $px $py 0.0 $py
+rect metal4 0.0 [expr {$py - 0.15}] $px [expr {$py + 0.15}]
 pin vr metal4 0.0 [expr {$py - 0.15}] 0.3 [expr {$py + 0.15}]
 
 # -----------------------------------------------------------------------------
 # Decision
 # -----------------------------------------------------------------------------
 lassign [at xcomparator 10.6 38.79] cx cy
-wire metal3 0.3 $cx $cy 0.0 $cy
+rect metal3 0.0 [expr {$cy - 0.15}] $cx [expr {$cy + 0.15}]
 pin vth metal3 0.0 [expr {$cy - 0.15}] 0.3 [expr {$cy + 0.15}]
 
 # dec leaves the comparator downwards, clear of its Metal4, and enters the
@@ -444,7 +444,7 @@ foreach {net y core_x} {
     clk     30.24 166.0
 } {
     lassign [at xdebounce 0.36 $y] px py
-    wire metal3 0.2 $px $py $edge $py
+    rect metal3 $px [expr {$py - 0.1}] $edge [expr {$py + 0.1}]
     if {$core_x ne ""} {
         wire metal4 0.3 $core_x 40.8 $core_x $py
         vias $core_x $py 3 4
@@ -457,7 +457,7 @@ lassign [at xdebounce 20.0 1.08] vx vddd_y
 set x $spine(vddd)
 wire metal4 0.3 $x 40.8 $x $vddd_y
 vias $x $vddd_y 3 4
-wire metal3 1.0 $vx $vddd_y $edge $vddd_y
+rect metal3 $vx [expr {$vddd_y - 0.5}] $edge [expr {$vddd_y + 0.5}]
 pin vddd metal3 [expr {$edge - 0.3}] [expr {$vddd_y - 0.5}] $edge [expr {$vddd_y + 0.5}]
 
 lassign [at xdebounce 20.0 2.68] vx vss_y
@@ -475,9 +475,28 @@ foreach net {pad vr vth} {
     pin $net $layer 0.0 $y1 0.3 $y2
 }
 
+# Pin kinds for the abstract, which covers the rest of the macro with
+# obstructions.
+foreach {net class use} {
+    vdd     inout  power
+    vddd    inout  power
+    vss     inout  ground
+    vr      input  analog
+    vth     input  analog
+    pad     inout  analog
+    clk     input  signal
+    range_a input  signal
+    rst_n   input  signal
+    raw     output signal
+    touch   output signal
+} {
+    port $net class $class
+    port $net use $use
+}
+
 select top cell
 port renumber
 write_cell
-lef write [file join $layouts cotap]
+lef write [file join $layouts cotap] -hide
 
 quit -noprompt
