@@ -357,13 +357,13 @@ figures.
      - at most 4.5 at tt
      - 2.69
      - 2.65
-     - 3.10
+     - 3.15
      - uW
    * - total power, range B, touched
      - at most 2.5 at fast_hot (stretch)
-     - 1.21
+     - 1.22
      - 1.08
-     - 1.71
+     - 1.76
      - uW
    * - debounced flag checks at 5.5T and 11.5T, ranges A and B
      - 4 of 4
@@ -519,10 +519,10 @@ falls at the 11.5T sample, four decisions after each step of the electrode.
 The VR source delivers 2C (2VR - Vx) of charge each period, which is most of
 the power in range A. The table below gives the power of every supply with
 the electrode touched throughout, over periods 2 to 4 of power_a and power_b
-(`make datasheet` on commit 190e891, which runs `signoff sim -j 1
-signoff/cotap.toml power_a --corner CORNER` and the same for power_b). The
-runs simulate the extracted core with the routed debounce as kit standard
-cells. The limit of 4.5 uW holds range A at tt, and the stretch limit of
+(the power runs of `make datasheet` on commit f3f4f2b, which run `signoff
+sim -j 1 signoff/cotap.toml power_a --corner CORNER` and the same for
+power_b). The runs simulate the extracted core with the routed debounce as
+kit standard cells, its clock tree of buf_4. The limit of 4.5 uW holds range A at tt, and the stretch limit of
 2.5 uW range B at fast_hot.
 
 .. list-table::
@@ -538,45 +538,45 @@ cells. The limit of 4.5 uW holds range A at tt, and the stretch limit of
    * - tt
      - A
      - 0.580
-     - 0.016
+     - 0.019
      - 2.093
      - 0.000
-     - 2.688
+     - 2.692
    * - tt
      - B
      - 0.580
-     - 0.016
+     - 0.019
      - 0.616
      - 0.000
-     - 1.212
+     - 1.216
    * - slow_cold
      - A
      - 0.416
-     - 0.008
+     - 0.010
      - 2.224
      - 0.000
-     - 2.648
+     - 2.649
    * - slow_cold
      - B
      - 0.417
-     - 0.008
+     - 0.010
      - 0.653
      - 0.000
-     - 1.077
+     - 1.079
    * - fast_hot
      - A
      - 0.808
-     - 0.339
+     - 0.391
      - 1.952
      - 0.000
-     - 3.099
+     - 3.152
    * - fast_hot
      - B
      - 0.808
-     - 0.326
+     - 0.378
      - 0.576
      - 0.000
-     - 1.710
+     - 1.763
 
 All figures are in uW. Of the vdd share, the drawn clock generator takes
 0.52 uW at tt, against 0.33 uW as a schematic, from the 0.25 pF of its own
@@ -587,7 +587,8 @@ commit 750b7c4, to 0.580 uW. The larger compensation MIM of section 3.3
 adds about 4% to the vr share. The vddd share at fast_hot is almost all
 leakage of the debounce's standard cells, since power_a drew 0.016 uW and
 power_b 0.013 uW from vddd there before the debounce was placed in the top
-cell. The power runs reset the debounce in the first precharge.
+cell. A clock tree of buf_1 (commit 190e891) drew 0.339 uW and 0.326 uW
+there. The power runs reset the debounce in the first precharge.
 
 .. figure:: datasheet_power.png
 
@@ -788,7 +789,7 @@ currents of section 8.1. The regulator's own current is not included.
      - A
      - 1.482
      - 4.45
-     - 4.87
+     - 4.88
    * - slow_cold
      - B
      - 0.435
@@ -798,12 +799,12 @@ currents of section 8.1. The regulator's own current is not included.
      - A
      - 1.301
      - 4.68
-     - 5.83
+     - 5.88
    * - fast_hot
      - B
      - 0.384
      - 1.38
-     - 2.52
+     - 2.57
 
 The current is in uA and the powers in uW. With VR from a regulator on vdd,
 range A exceeds the limit of 4.5 uW at every corner, and range B at fast_hot
@@ -1086,19 +1087,16 @@ repository.
 -----------------
 
 The macro cotap places the analog core and the routed debounce's GDS in one
-cell. Its LEF (build/layout/cotap.lef of commit 190e891) gives a size of
-172.45 um by 172.00 um, 29,661 um2. The GDS's bounding box is 172.45 um by
-172.04 um, 29,668 um2 (cotap.area_um2 of `signoff run
+cell. Its LEF (build/layout/cotap.lef of commit f3f4f2b) gives a size of
+171.80 um by 172.00 um, 29,550 um2, and covers the GDS, whose bounding box
+is 171.80 um by 171.90 um, 29,532 um2 (cotap.area_um2 of `signoff run
 signoff/cotap_macro.toml --only drc,lvs,lef`, which passed DRC, LVS and the
-LEF check). The thick-gate oxide that the GDS writer adds around the hv
-devices reaches 0.14 um below the LEF's lower edge, and the LEF's box
-reaches 0.10 um above the highest drawn shape.
+LEF check). Each pin gives its direction and use, and the rest of the macro
+is one obstruction on every layer up to TopMetal1.
 
 The table below gives the pins of the LEF, each with its layer, the edge
 that it leaves by and the centre of its end at that edge, in um from the
-lower-left corner of the LEF's size box. The five signal pins on the east
-edge end 0.40 um inside the boundary, whose east side is set by the end of
-the logic supply's 1 um strap.
+lower-left corner of the LEF's size box. Every pin ends on the boundary.
 
 .. list-table::
    :header-rows: 1
@@ -1111,17 +1109,17 @@ the logic supply's 1 um strap.
    * - vdd
      - Metal2
      - south
-     - 2.95
+     - 2.80
      - 0.00
    * - vss
      - Metal2
      - south
-     - 1.05
+     - 0.90
      - 0.00
    * - vddd
      - Metal3
      - east
-     - 172.45
+     - 171.80
      - 38.92
    * - vr
      - Metal4
@@ -1141,34 +1139,34 @@ the logic supply's 1 um strap.
    * - clk
      - Metal3
      - east
-     - 172.05
+     - 171.80
      - 9.76
    * - range_a
      - Metal3
      - east
-     - 172.05
+     - 171.80
      - 14.80
    * - raw
      - Metal3
      - east
-     - 172.05
+     - 171.80
      - 19.84
    * - rst_n
      - Metal3
      - east
-     - 172.05
+     - 171.80
      - 24.88
    * - touch
      - Metal3
      - east
-     - 172.05
+     - 171.80
      - 29.92
 
 The figure below shows the macro's drawn layers.
 
 .. figure:: cotap.png
 
-   The macro cotap of commit 190e891 (build/layout/cotap.gds from `make
+   The macro cotap of commit f3f4f2b (build/layout/cotap.gds from `make
    layout`, drawn by layout/render.py). The capacitor bank fills the upper
    half, with the compensation MIM and the pump in its west column. The
    comparator lies under the bank, the level shifters under the
