@@ -531,6 +531,21 @@ debounce's supply rails, and Magic's ext2spice ran for 12 minutes until the
 run was stopped. The script now reads the core's extent right after writing
 cotap_core, and the macro's DRC, LVS and LEF pass in 10 s.
 
+1.39 Nets of the macro that no device touches
+---------------------------------------------
+
+macro_b at slow_cold stopped with 'timestep too small, trouble with node
+vr' at the rising clk edge of 4T, after the debounce's clock tree went back
+to buf_4 (1.36); with a tran step of 100 ns it stopped at 3T. The flat
+extraction of the whole macro holds 144 nets that only coupling capacitors
+join to the rest, all inside the debounce's block, and the cotap.toml
+benches, which take the debounce as its routed netlist of cells, have none.
+With rshunt=1e12, 1 TOhm from every node to ground, the run finished with
+five right decisions and the flag in 175 CPU s, and at tt and fast_hot the
+decisions and the flag stayed right. chgtol=1e-15 (toolkit notes) also let
+it finish, in 296 CPU s. The option is in signoff/cotap_macro.toml alone,
+where it draws at most 3.6 pA from a node at vdd.
+
 2 Accuracy budget
 =================
 
@@ -706,18 +721,20 @@ The other benches were not run again.
 4 Run times
 ===========
 
-The whole-circuit benches run on the extracted pump, bank, comparator, clock
-generator and level shifters, at reltol 1e-5 and trtol 1 with a 200 ns tran
-step (1.20, 1.27, 1.32), with the debounce in the view that section 2 of
-the README gives for each bench (1.33). The table below gives the CPU time
-(user and system) of `signoff sim signoff/cotap.toml BENCH --corner tt`
-under /usr/bin/time, in a clone of commit da83d14 after its CI run and in
-the working tree of the mixed-level benches with the decks and netlists of
-commit 5657b8a, on one 8-core machine with up to eight such runs at once,
-each on one ngspice thread. The budget is that of the plan for one corner.
-debounce_block of da83d14 ran from `make flow` alone (7 periods, 5 ns
-edges, tt, through benches/blocks/debounce.toml); it now runs 12 periods
-with both clock edges at every corner. The offset bench's figure is for its 30 samples.
+The whole-circuit benches run on the extracted core cotap_core (section 9),
+at reltol 1e-5 and trtol 1 with a 200 ns tran step (1.20, 1.27, 1.32),
+with the debounce in the view that section 2 of the README gives for each
+bench (1.33). The table below gives the CPU time (user and system) of
+`signoff sim signoff/cotap.toml BENCH --corner tt` under /usr/bin/time in
+three trees: a clone of commit da83d14 after its CI run, the working tree
+of the mixed-level benches with the decks and netlists of commit 5657b8a,
+and the working tree of commit f3f4f2b with the drawn core, each on one
+8-core machine with up to eight such runs at once, each on one ngspice
+thread. The budget is that of the plan for one corner. debounce_block of
+da83d14 ran from `make flow` alone (7 periods, 5 ns edges, tt, through
+benches/blocks/debounce.toml); it now runs 12 periods with both clock edges
+at every corner. The offset bench's figure is for its 30 samples, and
+macro_b is the bench of signoff/cotap_macro.toml.
 
 .. list-table::
    :header-rows: 1
@@ -725,85 +742,110 @@ with both clock edges at every corner. The offset bench's figure is for its 30 s
    * - Bench
      - Debounce
      - da83d14
-     - Now
+     - 5657b8a
+     - Drawn core
      - Budget
    * - top_a
      - RTL in Icarus
      - 360 s
      - 164 s
+     - 163 s
      - 180 s
    * - top_b
      - RTL in Icarus
      - 361 s
      - 158 s
+     - 173 s
      - 180 s
    * - top_range
      - RTL in Icarus
      - 353 s
      - 151 s
+     - 167 s
      - 180 s
    * - top_vr
      - RTL in Icarus
      - 103 s
      - 45 s
+     - 48 s
      -
    * - model
      - RTL in Icarus
      - 155 s
      - 91 s
+     - 92 s
      - 120 s
    * - top_duty
      - routed
      - 176 s
      - 170 s
+     - 171 s
      - 240 s
    * - power_a
      - routed
      - 130 s
      - 119 s
+     - 133 s
      - 150 s
    * - power_b
      - routed
      - 121 s
      - 125 s
+     - 152 s
      - 150 s
    * - vddd_off
      - routed
      - 28 s
      - 29 s
+     - 15 s
      -
    * - debounce_block, both clock edges
      - routed, alone
      - 31 s (5 ns edges)
      - 79 s
+     - 86 s
      - 60 s
    * - clockgen
      -
      - 29 s
      - 29 s
+     - 36 s
      -
    * - offset, 30 samples
      -
      - 497 s
      - 328 s
+     - 348 s
      - 450 s
-   * - logic
-     -
-     - 0.9 s
-     - 0.9 s
-     - 300 s with the flow
    * - rules
      -
      - 1.9 s
      - 1.9 s
+     - 71 s
      -
+   * - macro_b, whole macro extracted
+     - routed, extracted
+     -
+     -
+     - 169 s
+     -
+
+The drawn core costs little in the benches of the RTL view, since its
+routes add a few fF to nets that the blocks' extractions already carried.
+The runs of the drawn core shared the machine with the datasheet's runs, so
+their figures carry a few percent of contention. power_b is over its budget
+by 2 s. The rules bench reads the macro's GDS now, and the rule script took
+64 s on that GDS alone.
+macro_b simulates the whole macro flat, with the debounce's 258 transistors
+and the coupling capacitors of the whole macro, at about the cost of
+top_duty.
 
 top_a gives the same figures on both views at tt: ten right decisions,
 0.47636 V of separation, +0.2831% untouched error, 0.67787 V lowest top
 and the flag at 5.5T and 11.5T. The model bench gives the same parameters
 and the same largest error (0.1527%). debounce_block is over its budget,
-since each of its two runs costs 40 s; it is kept at 12 periods so that
-set, restart and clear each have their own samples.
+since each of its two runs costs 40 s or more; it is kept at 12 periods so
+that set, restart and clear each have their own samples.
 
 The whole .ci/run was timed with /usr/bin/time -v on a clean clone beside
 a read-only copy of shared/ with an empty HOME, alone on the same 8-core
@@ -853,7 +895,9 @@ clean clone of commit 750b7c4, with trtol=1, the pad cell's wiring and the
 drawn clock generator and level shifters, all 48 runs finished (1673 s on
 the 8 cores). With the debounce's RTL (commit 5657b8a) all 48 runs
 finished in 264 s on the same 8 cores (1932 CPU s) and gave the same
-thresholds to the digits below. The touch threshold below is the electrode capacitance at
+thresholds. On commit 190e891, with the drawn core extracted, all 48 runs
+finished (`make datasheet`) and gave the thresholds below, 0.01 to 0.08 pF
+under the earlier ones. The touch threshold below is the electrode capacitance at
 which Vx crosses VTH, interpolated between the two points around it, where
 the decision must flip as well. With the pad capacitance P compensated on
 top, Vx equals VTH at Cp = 1.4 C + 0.4 P, which is 14.27 pF and 3.77 pF.
@@ -867,13 +911,13 @@ An earlier text gave 1.5 C here, which was wrong.
      - slow_cold
      - fast_hot
    * - A (C = 10 pF)
-     - 14.43 pF
-     - 16.00 pF
-     - 12.96 pF
+     - 14.37 pF
+     - 15.93 pF
+     - 12.88 pF
    * - B (C = 2.5 pF)
-     - 3.79 pF
-     - 4.27 pF
-     - 3.37 pF
+     - 3.77 pF
+     - 4.25 pF
+     - 3.36 pF
 
 The spread follows the MIM corners, since VTH is a fixed voltage and Vx
 scales with C against the electrode.
@@ -1001,6 +1045,9 @@ each option.
    * - altermod of the antenna diodes (tt and rs of darea and dperim at 0)
      - The diodes' forward parameters stopped runs with 'timestep too
        small', and these diodes are never forward biased (1.10).
+   * - rshunt=1e12 (signoff/cotap_macro.toml only)
+     - The macro's flat extraction holds nets that no device touches, and
+       macro_b stopped at slow_cold without a DC path for them (1.39).
    * - none for the RTL view
      - ngspice sets trtol to 1 in a circuit with XSPICE devices (the
        bridges and d_cosim), the value that the option line gives already,
