@@ -506,7 +506,7 @@ the routed netlist's root buffer typed as buf_4 finished both runs at
 slow_cold with the flag right. The flow now gets CTS_BUF_LIST =
 sg13g2_buf_4, so the tree is built of buf_4 as before, and the RTL view's
 clk input cell follows it. Why Newton fails at the buf_1 input was not
-found. The slacks moved by less than 0.03 ns (section 9).
+found. The flow's slacks stayed within 0.03 ns (setup 94.53 ns, hold 0.173 ns).
 
 1.37 Via stacks beside the pump's pins
 --------------------------------------
@@ -851,8 +851,10 @@ The whole .ci/run was timed with /usr/bin/time -v on a clean clone beside
 a read-only copy of shared/ with an empty HOME, alone on the same 8-core
 machine, first for commit da83d14 and then for the mixed-level benches
 (commits 5657b8a, 56c2fc9 and eac3134, which differ in the tests of the
-RTL view and of the debounce bench and in documents). The table below gives
-the four runs.
+RTL view and of the debounce bench and in documents). The drawn macro was
+timed the same way (commit dc14e9e, whose macro bench stopped at slow_cold,
+1.39, and commit 20693f5), and da83d14 once more right after it. The table
+below gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -878,12 +880,28 @@ the four runs.
      - 3909 s (65.2 minutes)
      - 13.1 minutes
      - 382 passed, 0 failed
+   * - dc14e9e
+     - 4778 s (79.6 minutes)
+     - 17.2 minutes
+     - 384 passed, 1 failed (signoff/cotap_macro.toml)
+   * - 20693f5
+     - 4474 s (74.6 minutes)
+     - 16.6 minutes
+     - 385 passed, 0 failed
+   * - da83d14, again
+     - 6580 s (109.7 minutes)
+     - 20.8 minutes
+     - 359 passed, 0 failed
 
 The ratio is 0.586 for commit 5657b8a, 0.598 for 56c2fc9 and 0.586 for
-eac3134, against the budget of 0.65. At the CPU time of the slower machine that ran commit
-c8fd499 (232 CPU minutes, about 2.1 times this one), the same ratio gives
-about 139 CPU minutes, which 2 cores finish in about 70 minutes, within
-CI's 120 minutes.
+eac3134, against the budget of 0.65. With the drawn macro it is 0.680 for
+commit 20693f5 against the rerun of da83d14 (0.671 against the first),
+within the budget of 0.75. The macro's configuration took 505 CPU s in a
+run of its own at its three corners while working, and the rules bench
+takes 64 s more on the macro's GDS. At the CPU time of the slower machine
+that ran commit c8fd499 (232 CPU minutes, about 2.1 times this one), a
+ratio of 0.680 gives about 158 CPU minutes, which 2 cores finish in about
+79 minutes, within CI's 120 minutes.
 
 5 Electrode sweep
 =================
@@ -961,8 +979,9 @@ after C and c_pad. The comparator's trip point comes from the offset bench
 without mismatch. The model is then run in Icarus and compared with two
 whole-circuit runs of two periods, one in each range, at C (decision at T)
 and 2 C (decision at 2T). The table below gives the parameters and the
-agreement from the model bench of `signoff run signoff/cotap.toml` in the
-CI run of commit 750b7c4, on the extracted blocks.
+agreement from the model bench of `make datasheet` on commit 190e891, on
+the extracted core, whose largest errors equal those of the sign-off run of
+commit 20693f5 to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -972,31 +991,31 @@ CI run of commit 750b7c4, on the extracted blocks.
      - slow_cold
      - fast_hot
    * - C, range A
-     - 10.769 pF
-     - 11.828 pF
-     - 9.709 pF
+     - 10.719 pF
+     - 11.777 pF
+     - 9.659 pF
    * - C, range B
-     - 3.203 pF
-     - 3.518 pF
-     - 2.888 pF
+     - 3.186 pF
+     - 3.500 pF
+     - 2.872 pF
    * - c_top, range A
-     - 80 fF
-     - 77 fF
-     - 101 fF
+     - 74 fF
+     - 71 fF
+     - 95 fF
    * - c_top, range B
-     - 41 fF
-     - 39 fF
-     - 62 fF
+     - 40 fF
+     - 38 fF
+     - 61 fF
    * - c_pad
      - 691 fF
      - 695 fF
      - 686 fF
    * - q, range A
-     - -11.3 fC
-     - -4.5 fC
-     - -5.1 fC
+     - -11.2 fC
+     - -4.4 fC
+     - -5.2 fC
    * - q, range B
-     - -10.1 fC
+     - -10.0 fC
      - -3.5 fC
      - -4.6 fC
    * - trip point above vth
@@ -1004,16 +1023,17 @@ CI run of commit 750b7c4, on the extracted blocks.
      - -0.55 mV
      - 0.74 mV
    * - largest Vx error
-     - 0.15%
-     - 0.17%
-     - 0.14%
+     - 0.023%
+     - 0.019%
+     - 0.025%
 
-C in range B holds the 0.671 pF compensation beside the fixed section, and
-c_pad the pad cell's extracted wiring (1.28). The
-largest error is in range B untouched at every corner. The whole-circuit
-runs simulate cotap_core extracted, and its routes between the blocks
-(section 9) are left out of the block runs, so a slip in them reaches the
-comparison and not the parameters.
+C in range B holds the 0.664 pF compensation beside the fixed section, and
+c_pad the pad cell's extracted wiring (1.28). The whole-circuit runs
+simulate cotap_core extracted, and its routes between the blocks (section 9)
+are left out of the block runs, so a slip in them reaches the comparison and
+not the parameters. The largest error was about 0.15% while the top
+netlist carried routing estimates that the block runs left out, and is about
+0.02% with the drawn routes.
 
 8 Simulator options
 ===================
@@ -1065,19 +1085,22 @@ to the pump. The comparator sits on the channel and the bank over it. The
 pump fills the pocket that the bank leaves below its compensation MIM, so
 top runs 19 um on Metal4 from the pump to the bank's first top bus and drops
 on Metal5 to the comparator's input, away from the phase corridor west of
-the comparator. Both level-ups and the level-down sit under the
+the comparator. On its way to the bus top crosses the four Metal5 drops of
+p1b, p2b, p1db and liftb beside the pump, 0.09 um2 of overlap each, and
+passes under the bank's sec collector for 12 um; no other clock line or the
+strobe crosses it. Both level-ups and the level-down sit under the
 comparator's vth MIMs, whose bottom plate is vss, and the vdd and vss
 trunks run on Metal2 along the west edge. cotap places cotap_core and the
 debounce's GDS from the flow, turned so that its pins face the east edge,
 joins clk, range_a, raw, vddd and vss, and labels every pin at the edge.
-The script reads each block's pins from its own coordinates and checks
-nothing of its own. The macro's DRC, LVS and LEF are those of
-signoff/cotap_macro.toml.
+The script takes each block's pins from the block's own coordinates. The
+macro's DRC, LVS and LEF are those of signoff/cotap_macro.toml.
 
-The table below gives the split of the macro's area. Every figure is
-signoff's area of that cell (CELL.area_um2) from `signoff run` of its
-configuration on the current commit. The shifters lie under the
-comparator's MIMs, so the blocks add up to more than the macro.
+The table below gives the split of the macro's area. Every figure but the
+debounce's is signoff's area of that cell (CELL.area_um2) from `signoff run`
+of its configuration in the CI run of commit 20693f5, and the debounce's is
+its 40 um die from the flow. The shifters lie under the comparator's MIMs,
+so the blocks add up to more than the macro.
 
 .. list-table::
    :header-rows: 1
@@ -1085,7 +1108,7 @@ comparator's MIMs, so the blocks add up to more than the macro.
    * - Cell
      - Area
    * - cotap (macro)
-     - 29,668 um2
+     - 29,532 um2
    * - cotap_capbank
      - 14,106 um2
    * - cotap_comparator
@@ -1138,7 +1161,8 @@ on pad.
 
 The debounce runs through the stock flow on a 40 um die with a Metal2 and
 Metal3 ring of its own, its five signal pins on Metal3 at the west edge.
-Its 25 cells fill 44% of the 31.2 um by 30.24 um core.
+Its 25 cells fill 46% of the 31.2 um by 30.24 um core (6_report of `make flow`
+on commit 20693f5).
 
 The kit's antenna deck ran once on the macro's GDS, flat and on one thread,
 and reported no violation in any of its 31 rule categories (3.6 s). The

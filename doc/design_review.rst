@@ -19,7 +19,7 @@ blocks measured CI's cost and the debounce's share of it (M-11 to M-14),
 and a reading of the revised plan against the project added P-1 to P-5.
 The mixed-level benches cover M-11 and P-1 to P-4, and the drawn macro
 covers M-12, M-14 and P-5. M-13 is covered by the datasheet's runs on the
-extracted core (design notes, section 9).
+extracted core, named beside each curve and table of the datasheet.
 
 2 Findings
 ==========
