@@ -50,9 +50,7 @@ proc signal {name layer x y} {
 # A block with the lower-left corner of its bounding box on x y, after the
 # flips given (sideways, upsidedown).
 proc put {master name x y {flips {}}} {
-    box values 0 0 0 0
-    getcell $master
-    identify $name
+    place_cell $master $name 0 0
     select cell $name
     foreach flip $flips {
         $flip
@@ -159,6 +157,7 @@ set phases {
 
 foreach {net index source columns} $phases {
     set y [track $index]
+    set phase_track($net) $y
     lassign $source column pin
     lassign [at xclockgen $column $pin] x start
     if {$pin == 0} {
@@ -193,8 +192,7 @@ foreach {net x y from} {
 } {
     lassign [at xpump $x $y] px py
     vias $px $py $from 5
-    set index [lindex $phases [expr {[lsearch -exact $phases $net] + 1}]]
-    wire metal5 0.3 $px $py $px [track $index]
+    wire metal5 0.3 $px $py $px $phase_track($net)
 }
 
 foreach {net x y from column} {
@@ -208,8 +206,7 @@ foreach {net x y from column} {
     set cx [ax xpump $column]
     wire metal4 0.3 $px $py $cx $py
     vias $cx $py 4 5
-    set index [lindex $phases [expr {[lsearch -exact $phases $net] + 1}]]
-    wire metal5 0.3 $cx $py $cx [track $index]
+    wire metal5 0.3 $cx $py $cx $phase_track($net)
 }
 
 # -----------------------------------------------------------------------------
