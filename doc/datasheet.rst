@@ -1083,6 +1083,15 @@ repository.
        6_final.gds)
      - `make flow`, which `make layout` runs first when the GDS is missing
 
+Whole-circuit runs of these netlists in ngspice need the options of every
+whole-circuit run in this datasheet, method=gear reltol=1e-5 trtol=1
+noopiter, and for the extracted macro rshunt=1e12 as well, a 1 TOhm path to
+ground for the nets of its flat extraction that only coupling capacitors
+join to the rest. At looser tolerances ngspice can accept a time step in
+which the comparator's output latch or a debounce register changes state
+with no input moving it, so a decision or the flag comes out wrong in
+simulation.
+
 11.2 Macro layout
 -----------------
 
